@@ -1,0 +1,33 @@
+* KOBOLD-TANK osc bench
+.include ../spice/kt_vco.spice
+.param band=1 vtune=0.9 vref=0.1
+
+* supply and pins
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+ven en_drive 0 pwl(0 0 50n 0 50.1n {vdd} 2u {vdd} 2.0001u 0)
+ren en_drive en 1k
+vband band_drive 0 {band*vdd}
+rband band_drive band 1k
+vvt vt_drive 0 {vtune}
+rvt vt_drive vtune 1k
+vvref vref_drive 0 {vref}
+rvref vref_drive vref 1k
+iref vdd iref 100u
+rrefp vdd iref 1meg
+
+xdut vdd 0 en band vtune vref iref outp outn kt_vco
+
+* divider input load
+xclp outp 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
+
+* start-up noise across the tank, seeded by the run's seed; 3 nA rms in 50 GHz is the tank's own noise with F near 3
+ikick xdut.tp xdut.tn dc 0 trrandom(2 10p 0 3n 0)
+
+.control
+set num_threads=1
+tran 4p 2.1u 0 4p
+set filetype=binary
+write osc.raw
+.endc

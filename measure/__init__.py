@@ -1,0 +1,1 @@
+"""KOBOLD-TANK bench measurements."""

@@ -1,0 +1,60 @@
+#!/usr/bin/env bash
+# Netlist the KOBOLD-TANK top blocks
+
+set -euo pipefail
+
+here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+schematics=${KT_SCHEMATIC_DIR:-$here}
+
+if [ $# -lt 1 ]; then
+    echo "usage: $0 OUTDIR [BLOCK ...]" >&2
+    exit 2
+fi
+out=$1
+shift
+
+# Take the top blocks from the table unless named
+if [ $# -gt 0 ]; then
+    tops=("$@")
+else
+    names=$(python3 "$here/draw_schematics.py" --list-top)
+    read -r -a tops <<< "$names"
+fi
+if [ ${#tops[@]} -eq 0 ]; then
+    echo "netlist: no top blocks to netlist" >&2
+    exit 2
+fi
+
+if [ ! -f "$schematics/xschemrc" ]; then
+    echo "netlist: $schematics has no xschemrc" >&2
+    exit 2
+fi
+
+# Create the xschem user folder, because xschem can exit 1 without a netlist when it is missing
+mkdir -p "$HOME/.xschem" "$out"
+
+status=0
+for name in "${tops[@]}"; do
+    schematic=$schematics/$name.sch
+    netlist=$out/$name.spice
+    if [ ! -f "$schematic" ]; then
+        echo "netlist: $schematic is missing, run draw_schematics.py first" >&2
+        status=1
+        continue
+    fi
+    rm -f "$netlist"
+    echo "netlist: $name"
+    if ! xschem -n -s -q -x --rcfile "$schematics/xschemrc" --tcl 'set undo_type memory' \
+            -o "$out" -N "$name.spice" "$schematic"; then
+        echo "netlist: xschem failed on $name" >&2
+        status=1
+        continue
+    fi
+    if [ ! -s "$netlist" ]; then
+        echo "netlist: $netlist is missing or empty" >&2
+        status=1
+        continue
+    fi
+    echo "netlist: wrote $netlist"
+done
+exit $status
