@@ -33,15 +33,15 @@ op
 let supply = v(vsup)
 set supply = "$&supply"
 
-* sweep both bands, 0.2 to 1.6 V in 0.1 V steps; 120 periods after 100 ns of settling
+* sweep both bands, 0.2 to 1.6 V in 0.1 V steps; 120 periods after 350 ns, once VG and VREF have settled from EN
 foreach band 0 1
   let level = $band * $supply
   alter vband dc = $&level
   foreach vt 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6
     alter vvt dc = $vt
-    tran 4p 160n 0 4p
+    tran 4p 410n 0 4p
     let d = xdut.tp - xdut.tn
-    meas tran span trig d val=0 rise=1 td=100n targ d val=0 rise=121 td=100n
+    meas tran span trig d val=0 rise=1 td=350n targ d val=0 rise=121 td=350n
     let freq_ghz = 120 / span / 1e9
     echo "$band $vt $&freq_ghz" >> tuning.txt
   end
@@ -53,10 +53,10 @@ alter vvt dc = 0.9
 echo "itail_ma freq_ghz" > tail_step.txt
 foreach ib 95u 105u
   alter iref dc = $ib
-  tran 4p 160n 0 4p
+  tran 4p 410n 0 4p
   let d = xdut.tp - xdut.tn
-  meas tran start when d=0 rise=1 td=100n
-  meas tran stop when d=0 rise=121 td=100n
+  meas tran start when d=0 rise=1 td=350n
+  meas tran stop when d=0 rise=121 td=350n
   let span = stop - start
   let itail = l.xdut.xind.ln#branch - l.xdut.xind.lp#branch
   meas tran itail_avg avg itail from=$&start to=$&stop
