@@ -611,6 +611,12 @@ def measure(run_dir, vdd, fft_start, fft_stop):
             f"zero crossings give {oscillation / 1e9:.6f} GHz but the spectrum peaks at {peak / 1e9:.6f} GHz"
         )
 
+    # Keep the spectrum up to 10 GHz for the datasheet plot
+    shown = frequency <= 10e9
+    level = 10 * np.log10(np.maximum(power[shown], 1e-300) / power.max())
+    np.savetxt(run_dir / "osc_spectrum.txt", np.column_stack((frequency[shown], level)),
+               fmt="%.6e", header="frequency_hz level_dbc")
+
     # Find the worst spur
     sweep = 0.0 if math.isnan(drift) else abs(drift) * span / (span - DRIFT_SPAN)
     spur, spur_frequency = worst_spur(frequency, power, span, centre, sweep)
@@ -624,6 +630,15 @@ def measure(run_dir, vdd, fft_start, fft_stop):
         drift_mhz=drift / 1e6,
     )
     return figures, notes
+
+
+def stress_only(run_dir, name):
+    """vmax alone, for records with no oscillation to measure (a power-up ramp)."""
+    raw = run_dir / name
+    log(f"reading {raw}")
+    plot = transient_plot(raw)
+    vmax, note = worst_stress(dut_devices(run_dir), plot, raw)
+    return {"vmax_v": vmax}, [note]
 
 
 def environment():
@@ -650,24 +665,30 @@ def main(argv=None):
     parser.add_argument("--fft-start", type=float, default=1.0e-6, help="FFT window start in seconds")
     parser.add_argument("--fft-stop", type=float, default=2.0e-6, help="FFT window stop in seconds")
     parser.add_argument("--remove-raw", action="store_true", help="remove osc.raw after a good measurement")
+    parser.add_argument("--vmax-only", metavar="RAW", help="report only vmax_v, from this raw file in the run folder")
     options = parser.parse_args(argv)
 
     try:
         run_dir, vdd = environment()
-        figures, notes = measure(run_dir, vdd, options.fft_start, options.fft_stop)
+        if options.vmax_only:
+            figures, notes = stress_only(run_dir, options.vmax_only)
+        else:
+            figures, notes = measure(run_dir, vdd, options.fft_start, options.fft_stop)
     except (MeasureError, RawFileError) as error:
         print(f"osc: error: {error}", file=sys.stderr)
         return 1
 
     # Remove the raw file, which is hundreds of megabytes a run
     if options.remove_raw:
-        (run_dir / "osc.raw").unlink()
-        print("note: osc.raw removed after measuring")
+        name = options.vmax_only or "osc.raw"
+        (run_dir / name).unlink()
+        print(f"note: {name} removed after measuring")
 
     for note in notes:
         print(f"note: {note}")
     for name, layout in FIGURES:
-        print(f"{name} = {layout.format(figures[name])}")
+        if name in figures:
+            print(f"{name} = {layout.format(figures[name])}")
     return 0
 
 

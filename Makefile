@@ -1,0 +1,64 @@
+# KOBOLD-TANK
+
+PYTHON ?= python3
+PDK ?= sky130A
+CONFIG := signoff/kobold_tank.toml
+NETLISTS := build/netlist/kt_core.spice build/netlist/kt_buffer.spice
+SIM := build/signoff/kobold_tank.sim
+RECORDS := doc/records
+
+.PHONY: all netlist osc test pytest signoff records noise-sweep clean
+
+all: osc
+
+# Check the kit and the Python packages once
+build/.kit:
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "kit $(PDK) not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
+	@mkdir -p build && touch $@
+
+# Draw the schematics from the block table, then netlist them with xschem
+netlist: build/.kit
+	$(PYTHON) xschem/draw_schematics.py
+	bash xschem/netlist.sh build/netlist
+
+# Run the osc bench at typical and plot its spectrum
+osc: netlist
+	signoff sim $(CONFIG) osc --corner tt --samples 0 --at band=1,vtune=0.9
+	$(PYTHON) scripts/plot_spectrum.py $(SIM).osc/spec/osc/tt_band_1_vtune_0.9/osc_spectrum.txt doc/plots/spectrum_tt.png
+
+# Run the tests, then the whole sign-off
+test: pytest signoff
+
+pytest: build/.kit
+	$(PYTHON) -m pytest -v tests
+
+signoff: netlist
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# Records outside CI; each writes doc/records/NAME.txt with the command that made it
+records: noise-sweep $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt
+
+noise-sweep: $(RECORDS)/noise_tt.txt $(RECORDS)/noise_ss_cold.txt
+
+$(RECORDS)/noise_%.txt: netlist
+	scripts/record.sh noise $* $@
+
+$(RECORDS)/enable.txt: netlist
+	scripts/record.sh rec_enable tt $@
+
+$(RECORDS)/powerup.txt: netlist
+	scripts/record.sh rec_powerup tt,ss_cold,ff_hot $@
+
+$(RECORDS)/supply_step.txt: netlist
+	scripts/record.sh rec_supply_step tt $@
+
+$(RECORDS)/crossing.txt: netlist
+	scripts/record.sh rec_crossing ss_cold $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,229 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was built, by reviewers who had only the
+specification and the plan, and again by a second reader over the revised plan (R1 to
+R16). Four further cases were found by reading the revised plan (C1 to C4). The first
+circuit departs from the plan where building it showed a fault, and that revision was
+reviewed the same way, by hand calculation only (V1 to V6). Each finding is listed with
+its failing case, its severity, the fix or the reason for none, and the test or run
+that covers it. Figures come from the schematic netlists at the run named; nothing here
+is from an extracted layout yet.
+
+Severity is *blocks* (a row of the specification fails), *margin* (a figure loses
+margin) or *minor*.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With EN gating the tail, CT steps by I R_CM at enable and the AC-coupled varactor
+       gates recover over about 16 us, stressing the oxide and pulling the carrier.
+     - blocks
+     - The tail runs whenever IREF does. EN low holds the pair off through VG and a
+       keeper carries the tail, so CT does not move. R_b is now about 1 kohm (see C1), so
+       the gates settle within tens of nanoseconds of any step.
+     - vmax_v row at 1.98 V and VTUNE 1.6 V; drift_mhz printed by the osc bench; record
+       ``doc/records/enable.txt`` (20 us after EN, gate voltage and frequency).
+   * - R2
+     - At ff, 85 C, high band, R_p reaches about 380 ohm and the drain peaks above 1.98 V;
+       raising R_CM instead puts the pair in triode at ss, -40 C.
+     - blocks
+     - BAND = 0 switches off a fifth of the tail; R_CM is 153 ohm.
+     - vmax_v row at ff_hot, band 0, VTUNE 0.2 V; record ``doc/records/crossing.txt``
+       prints the on device's V_DS at the trough at ss_cold, band 1, VTUNE 1.6 V.
+   * - R3
+     - A 100 um pair gives a loop gain of 1.1 to 1.7 at ss, -40 C.
+     - blocks
+     - The pair is 300 um, sized from a gm/ID sweep at ss, -40 C.
+     - loop_gain row at ss_cold; ``doc/records/crossing.txt`` prints g_m and g_ds of each
+       pair device at ss_cold.
+   * - R4
+     - The capacitance budget left out bottom plates, the real pair and wiring.
+     - blocks
+     - Every MIM bottom plate and the wiring are explicit estimated capacitors in the
+       schematics.
+     - f_high_ghz row at every corner. The sum of each tank node's extracted
+       capacitance comes with the drawn core and is not built yet (pending).
+   * - R5
+     - The varactor's depletion region makes the frequency rise from VTUNE 0.2 V to a
+       knee before it falls.
+     - margin
+     - The varactor is at L = 0.15 um with VREF = 0.1 V, so the knee sits at 0.2 to
+       0.3 V. The tuning rows are read from the extremes of a 0.1 V sweep with the
+       top of each band taken below its knee (C3).
+     - tuning bench: knee_v and kvco_peak_mhz_per_v.
+   * - R6
+     - .noise sees the start-up g_m, and the tail's noise is common mode.
+     - margin
+     - The pair's channel noise is divided by the loop gain at the same n, and the tail
+       term is printed beside F. The plan's known answer (pair term n/2) takes a
+       per-device v_n against a differential R; with the differential v_n that a
+       differential tank needs, the ideal pair's term is gamma times n, which the
+       project's test uses.
+     - ``tests/test_noise_factor.py`` and ``tests/test_noise_bench.py``; the noise bench
+       prints F and LG at each n.
+   * - R7
+     - No value of R_b between 0.7 and 150 kohm met the FM budget, and the tail filter's
+       FM was not counted.
+     - margin
+     - Superseded by C1: a 2 Mohm R_b couples CT into the gates, so R_b is about 1 kohm.
+       Each FM term belongs to the model.
+     - The model is not built yet (pending). The tail bench prints the CT noise and
+       gate_per_ct_1mhz, and the tuning bench df_di_mhz_per_ma.
+   * - R8
+     - Supply ripple moves CT and, through Cc, the varactor gates.
+     - margin
+     - None within the topology; the datasheet will give the sensitivity and ask for a
+       quiet supply.
+     - ``doc/records/supply_step.txt`` (10 mV step at 1.5 us).
+   * - R9
+     - The band switch gates sit at the pin level, so gate to drain exceeds 1.98 V by
+       millivolts.
+     - blocks
+     - Every gate driven from a pin is fed through a res_high_po divider 50 mV below the
+       pin, with 0.5 to 0.8 pF at its tap.
+     - vmax_v row at 1.98 V in both bands, with the worst device named in the log.
+   * - R10
+     - 46 osc runs of 2 us at a 4 ps step may not fit 30 minutes.
+     - margin
+     - Measured: one osc run takes about 95 s at tt.
+     - ``.ci/run`` prints its wall time; the README records each bench's time.
+   * - R11
+     - The buffer draws more in oscillation than at rest.
+     - minor
+     - The buffer's input is a capacitive divider, and its current is taken from the
+       transient.
+     - idd_ma row, from the osc transient.
+   * - R12
+     - A pfet across the tank cannot hold it off with EN low.
+     - blocks
+     - An inverter gives ENB, which pulls VG to VSS, and a keeper carries the tail.
+     - loopgain bench prints loop_gain_off at every corner, band and Vtune end;
+       ``doc/records/enable.txt`` kicks the tank 200 ns before EN and prints the swing
+       before EN.
+   * - R13
+     - Power-up by IREF steps the varactor gates through Cc.
+     - blocks
+     - With R_b at about 1 kohm the gates settle in tens of nanoseconds while the tail
+       rises through its 0.5 us filter, so no bypass is needed.
+     - ``doc/records/powerup.txt``: 0.3 ms from IREF = 0 at 1.98 V, VTUNE 1.6 V, band 1,
+       at every corner, with vmax and its device.
+   * - R14
+     - The tail filter's corner falls below 300 kHz at ss, -40 C.
+     - blocks
+     - The filter is sized at ss, -40 C with the resistor's heads counted (see V4).
+     - filter_corner_khz row at every corner, driven through the IREF source.
+   * - R15
+     - Cc has no quiet side for its bottom plate.
+     - margin
+     - The plates face the gate, and every plate is an explicit estimate (4 %).
+     - Tuning bench on the schematic; the extracted-capacitance record comes with the
+       drawn core (pending).
+   * - R16
+     - The R_b FM estimate missed the second gate node and the resistor's own capacitance.
+     - minor
+     - Superseded by C1 (R_b is about 1 kohm).
+     - The model's R_b term from .noise is not built yet (pending).
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Tail-filter noise moves CT, and with R_b at 2 Mohm the varactor gates follow.
+       Held: a 0.15 mA tail step during oscillation moved the carrier by -28 MHz
+       (about -185 MHz/mA; tt, band 0, VTUNE 1.2 V, prototype schematic).
+     - blocks
+     - R_b is about 1 kohm and VREF has 20 pF on chip. With this, df_di is 1.3 MHz/mA at
+       tt. The part of CT that still reaches the gates at 1 MHz (0.13 at tt, through R_b
+       and VREF's source) and the FM terms go into the model, which is not built yet.
+     - tuning bench (df_di_mhz_per_ma, from two runs 10 % apart in tail current); tail
+       bench (ct_noise_nv, tail_noise_pa, gate_per_ct_1mhz); pending row for the model.
+   * - C2
+     - The locked rows leave no window for the low band at VTUNE 1.6 V with a +-7 %
+       capacitance spread. Held for the first circuit (see V1).
+     - blocks
+     - Still open: the tank needs less MIM and more thin-oxide capacitance. Listed in
+       signoff/pending.
+     - function_corners, f_low_ghz and f_high_ghz rows at every corner.
+   * - C3
+     - Frequencies between f(0.2 V) and the knee can latch a synthesizer loop at the rail.
+     - margin
+     - The tuning bench takes each band's top as its lowest frequency between 0.2 V and
+       its knee, and uses it for f_high_ghz and overlap_mhz.
+     - ``tests/test_tuning.py`` (a rising branch); tuning bench at every corner.
+   * - C4
+     - Lowering EN during oscillation puts more than 1.98 V across the R_b bypass.
+     - blocks
+     - The bypass was removed with R_b at about 1 kohm, so the case no longer applies. The
+       osc bench lowers EN at 2.0 us, so vmax_v covers the fall.
+     - vmax_v row (osc bench runs to 2.1 us).
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - Band 1 at VTUNE 1.6 V has no window: with -3.6 % and +3.9 % corner shifts the
+       typical frequency must lie between 2.282 and 2.271 GHz.
+     - blocks
+     - Still open, as C2: move capacitance from MIM to thin-oxide MOS devices.
+     - function_corners and f_low_ghz rows; pending.
+   * - V2
+     - The measured tail sensitivity may be amplitude-to-phase conversion, which R_b
+       does not remove.
+     - margin
+     - Re-measured with R_b at 1 kohm: 1.3 MHz/mA at tt from two settled runs, so the
+       static path is small. The tail noise at 1 MHz is large (384 pA/rtHz at tt), so a
+       lower filter resistance at the same corner is the next step.
+     - tuning and tail benches; the FM terms go into the model (pending).
+   * - V3
+     - FM from R_b and from VREF's source reaches about -119 dBc/Hz together, and R_b
+       adds 7 to 12 % of tank loss.
+     - margin
+     - Open until the model counts each FM term; filtering VREF on chip trades against
+       the CT path of C1.
+     - pending row for the model.
+   * - V4
+     - The filter resistor with its heads is 8.9 kohm, so the corner is 266 kHz at
+       ss, -40 C.
+     - blocks
+     - RF is 6 um long (about 6.9 kohm with its heads).
+     - filter_corner_khz row: 331 kHz at ss_cold, 387 kHz at tt (tail bench, schematic).
+   * - V5
+     - The keeper turns off before the pair conducts, so CT still steps at EN.
+     - margin
+     - R_g is 5 kohm and the VG replica carries 400 uA, so the pair conducts within
+       about 20 ns of EN.
+     - ``doc/records/enable.txt`` logs the gate voltage and frequency after EN.
+   * - V6
+     - The main cascode may sit in triode at ff, 85 C.
+     - minor
+     - Checked at the operating point of each corner.
+     - ``doc/records/crossing.txt`` prints the V_DS margin of the tail and cascode.
