@@ -542,3 +542,34 @@ def test_missing_environment(tmp_path):
     assert_failed(run_module(None), "SIGNOFF_DIR")
     folder = write_bench(tmp_path, plain_carrier)
     assert_failed(run_module(None, environment={"SIGNOFF_DIR": str(folder)}), "SIGNOFF_VDD")
+
+
+# Spectrum file, vmax-only records and raw removal
+
+
+def test_spectrum_file_peaks_at_carrier(tmp_path, monkeypatch, capsys):
+    folder = write_bench(tmp_path, lambda times: tone(times, CARRIER, AMPLITUDE))
+    code, _, _ = run_measure(folder, monkeypatch, capsys)
+    assert code == 0
+    data = np.loadtxt(folder / "osc_spectrum.txt")
+    peak = data[np.argmax(data[:, 1]), 0]
+    assert peak == pytest.approx(CARRIER, rel=2e-3)
+    assert data[:, 1].max() == pytest.approx(0.0, abs=1e-9)
+
+
+def test_vmax_only_reports_stress_alone(tmp_path, monkeypatch, capsys):
+    folder = write_bench(tmp_path, lambda times: tone(times, CARRIER, AMPLITUDE))
+    (folder / "osc.raw").rename(folder / "ramp.raw")
+    code, figures, output = run_measure(folder, monkeypatch, capsys, "--vmax-only", "ramp.raw")
+    assert code == 0
+    assert set(figures) == {"vmax_v"}
+    assert "note: vmax" in output
+
+
+def test_remove_raw_only_after_measuring(tmp_path, monkeypatch, capsys):
+    folder = write_bench(tmp_path, lambda times: tone(times, CARRIER, AMPLITUDE))
+    code, _, _ = run_measure(folder, monkeypatch, capsys, "--remove-raw")
+    assert code == 0
+    assert not (folder / "osc.raw").exists()
+    code, _, _ = run_measure(folder, monkeypatch, capsys, "--remove-raw")
+    assert code != 0

@@ -55,6 +55,14 @@ for name in "${tops[@]}"; do
         status=1
         continue
     fi
+
+    # Fail on a missing symbol, which xschem only marks in the netlist
+    if grep -q "IS MISSING" "$netlist"; then
+        echo "netlist: xschem failed on $name, a symbol is missing:" >&2
+        grep "IS MISSING" "$netlist" >&2
+        status=1
+        continue
+    fi
     echo "netlist: wrote $netlist"
 done
 exit $status
