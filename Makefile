@@ -7,30 +7,30 @@ NETLISTS := build/netlist/kt_core.spice build/netlist/kt_buffer.spice
 SIM := build/signoff/kobold_tank.sim
 RECORDS := doc/records
 
-.PHONY: all netlist osc test pytest signoff records noise-sweep clean
+.PHONY: all kit netlist osc test pytest signoff records noise-sweep clean $(RECORDS)/noise.txt $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt
 
 all: osc
 
-# Check the kit and the Python packages once
-build/.kit:
+# Check the kit, and install the Python packages on first use
+kit:
+	@test "$(PDK)" = sky130A || { echo "kit $(PDK) is not supported: KOBOLD-TANK is designed on sky130A" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "kit $(PDK) not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
-	@mkdir -p build && touch $@
 
 # Draw the schematics from the block table, then netlist them with xschem
-netlist: build/.kit
+netlist: kit
 	$(PYTHON) xschem/draw_schematics.py
 	bash xschem/netlist.sh build/netlist
 
 # Run the osc bench at typical and plot its spectrum
 osc: netlist
-	signoff sim $(CONFIG) osc --corner tt --samples 0 --at band=1,vtune=0.9
+	signoff sim $(CONFIG) osc --corner tt --samples 0
 	$(PYTHON) scripts/plot_spectrum.py $(SIM).osc/spec/osc/tt_band_1_vtune_0.9/osc_spectrum.txt doc/plots/spectrum_tt.png
 
 # Run the tests, then the whole sign-off
 test: pytest signoff
 
-pytest: build/.kit
+pytest: kit
 	$(PYTHON) -m pytest -v tests
 
 signoff: netlist
@@ -43,10 +43,10 @@ signoff: netlist
 # Records outside CI; each writes doc/records/NAME.txt with the command that made it
 records: noise-sweep $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt
 
-noise-sweep: $(RECORDS)/noise_tt.txt $(RECORDS)/noise_ss_cold.txt
+noise-sweep: $(RECORDS)/noise.txt
 
-$(RECORDS)/noise_%.txt: netlist
-	scripts/record.sh noise $* $@
+$(RECORDS)/noise.txt: netlist
+	scripts/record.sh noise tt,ss_cold $@
 
 $(RECORDS)/enable.txt: netlist
 	scripts/record.sh rec_enable tt $@

@@ -35,12 +35,12 @@ meas tran swing_before_en_mv pp d from=100n to=245n
 let swing_before_en_mv = swing_before_en_mv * 1e3 / 2
 print swing_before_en_mv
 
-* varactor gate and frequency at times after EN
+* frequency and the varactor gate's mean over 40 periods, at times after EN
 foreach start 0.3u 0.5u 1u 2u 5u 10u 19.9u
   meas tran span trig d val=0 rise=1 td=$start targ d val=0 rise=41 td=$start
-  meas tran gate avg xdut.xcore.xvar.ga from=$start to=20u
-  meas tran gate_now find xdut.xcore.xvar.ga at=$start
+  let stop = $start + 17n
+  meas tran gate avg xdut.xcore.xvar.ga from=$start to=$&stop
   let freq_ghz = 40 / span / 1e9
-  echo "after $start: frequency $&freq_ghz GHz, varactor gate $&gate_now V"
+  echo "after $start: frequency $&freq_ghz GHz, varactor gate mean $&gate V"
 end
 .endc

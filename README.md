@@ -1,0 +1,150 @@
+# KOBOLD-TANK
+
+KOBOLD-TANK is a fully differential 2.4 GHz LC VCO hard macro on SKY130 for the frequency synthesizer of a wireless microcontroller. A cross-coupled nfet_01v8 pair is driven from the opposite tank nodes through a cap_mim_m3_1 divider of ratio n, which is chosen to minimise the active circuit's noise factor while keeping a start-up loop gain of at least two at the slow, cold corner. The tank is a 2 nH differential inductor (a lumped model with Q = 10 at 2.44 GHz, outside the drawn core), a pair of AC-coupled pfet_01v8 varactors on VTUNE and a one-bit MIM bank on BAND. A cascode nfet mirror with an RC filter sets the tail current from IREF, and a pseudo-differential common-source buffer drives the 100 fF input of the synthesizer's divider.
+
+This is the first circuit at transistor level. It oscillates in both bands at typical, and every row of the specification has its bench. The core is not drawn yet, so every figure below comes from the schematic netlists. Corners, layout, the model and the datasheet come next, and what is not met or not built stands in `signoff/pending`.
+
+## Block diagram
+
+```
+   VDD ──RCM 153 Ω──┬── CT
+                    │
+        ┌──── kt_ind: 2.0 nH differential, Q 10 at 2.44 GHz ────┐
+        TP                                                      TN
+        ├── kt_varactor: Cc 6.96 pF ─ pfet (S, D, n-well on VTUNE) ─ Cc ┤  gates on VREF through 1 kΩ
+        ├── kt_band:     C_b 0.50 pF ─ nfet switch on BAND ─ C_b ───────┤  off bias from CT
+        ├── kt_pair:     M1, M2 300 µm; C1 1.46 pF to the opposite gate, C2 to VSS; R_g 5 kΩ from VG
+        │                keeper nfet from CT to CS, on while EN is low
+        │   kt_tail:     IREF mirror, 7 kΩ / 50 pF filter, cascode, BAND slice, EN inverter; gives VG, NBIAS, ENB
+        ├── fixed MIM 1.63 pF per node to VSS (in kt_core)
+        └── kt_buffer:   input MIM divider, CS nfet pair on NBIAS, poly loads ── OUTP / OUTN (100 fF each)
+```
+
+## Results
+
+Every figure below comes from the schematic netlists (no layout is extracted yet), from `signoff sim` of the bench named, at the corners of the specification: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot (ff, 1.98 V, 85 °C, res and cap low). Where a row holds at several points, the worst is given.
+
+| Row | Limit | Worst figure | Where | Bench | Status |
+|---|---|---|---|---|---|
+| function_typical | 2.2 to 2.7 GHz | 2.367 GHz (band 1), 2.500 GHz (band 0) | tt, VTUNE 0.9 V | osc | met |
+| function_corners | 2.2 to 2.7 GHz | 2.1986 GHz | ss_cold, band 1, VTUNE 1.6 V | osc | unmet, pending |
+| startup_ns | at most 1000 ns | 58.1 ns | ss_cold, band 1, VTUNE 1.6 V | osc | met |
+| spur_dbc | at most −40 dBc | −89.4 dBc | ff_hot, band 1, VTUNE 1.6 V | osc | met |
+| startup_ns_mismatch, spur_dbc_mismatch | as above, 10 samples | MISMATCH_FIGURES | tt, VTUNE 0.9 V | osc | MISMATCH_STATUS |
+| loop_gain | at least 2 | 2.34 | ss_cold, band 1, VTUNE 0.2 V | loopgain | met |
+| modes | exactly 1 | 1 | every corner | loopgain | met |
+| f_low_ghz | at most 2.36 GHz | 2.3637 GHz | ff_hot | tuning | unmet, pending |
+| f_high_ghz | at least 2.50 GHz | 2.5205 GHz | ss_cold | tuning | met |
+| overlap_mhz | at least 20 MHz | 56.7 MHz | ss_cold | tuning | met |
+| swing_mv | at least 300 mV | 637 mV | ss_cold, band 0, VTUNE 0.2 V | osc | met |
+| idd_ma | at most 8 mA at tt | 6.76 mA | tt, band 1 | osc | met |
+| pushing_mhz_per_v | at most 30 MHz/V | 29.1 MHz/V | ff_hot, band 1 | pushing | met |
+| vmax_v | at most 1.98 V at 1.98 V | 1.9774 V (the EN pin against the substrate) | ss_cold, 1.98 V | osc | met |
+| filter_corner_khz | at least 300 kHz | 334 kHz | ss_cold | tail | met |
+| pn_1mhz_dbc | at most −114 dBc/Hz | not built | | model | pending |
+| freq_error_pct | at most 1 % | not built | | model | pending |
+| f_db (stretch) | at most 3 dB at tt | 5.03 dB | tt, band 0, VTUNE 0.9 V | noise | printed, unmet |
+| pn_1mhz_dbc_stretch | at most −119 dBc/Hz | not built | | model | printed |
+
+Other figures of the same runs:
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| Band 1 (low band), VTUNE 1.6 to 0.2 V | 2.279 to 2.465 GHz | 2.198 to 2.372 GHz | 2.364 to 2.543 GHz | tuning |
+| Band 0 (high band), VTUNE 1.6 to 0.2 V | 2.391 to 2.608 GHz | 2.315 to 2.521 GHz | 2.472 to 2.681 GHz | tuning |
+| Knee of the tuning curve (knee_v) | 0.3 V | 0.5 V | 0.2 V | tuning |
+| Peak KVCO | 347 MHz/V | 411 MHz/V | 306 MHz/V | tuning |
+| df/dI of the tail at mid-tune, band 0 | 9.1 MHz/mA | −2.2 MHz/mA | 7.9 MHz/mA | tuning |
+| Tail transconductance | 36.4 mS | 43.8 mS | 29.5 mS | tail |
+| Tail current noise at 1 MHz | 430 pA/√Hz | 391 pA/√Hz | 518 pA/√Hz | tail |
+| Varactor gate per volt of CT at 1 MHz | 0.128 | 0.147 | 0.110 | tail |
+| Start-up loop gain, EN low (loop_gain_off) | below 0.001 | below 0.001 | below 0.001 | loopgain |
+
+The 2.36 to 2.50 GHz coverage and the 2.2 to 2.7 GHz function rows pull the low band's bottom in opposite directions at the two extreme corners, and the MIM-heavy tank spreads by −3.5 % and +3.7 %, which is 0.1 % more than the rows allow. Both misses are a few megahertz and stand in `signoff/pending`. The cure, thin-oxide capacitance in place of part of the fixed MIM, comes with the corners.
+
+## Pins of kt_vco
+
+| Pin | Kind | Range | Bench source |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | 1 Ω series resistance |
+| EN | static input | 0 or VDD, high oscillates | 1 kΩ, 100 ps edges |
+| BAND | static input | 0 or VDD, high selects the low band | 1 kΩ |
+| VTUNE | analog input | 0.2 to 1.6 V | 1 kΩ |
+| VREF | bias input | 0.1 V | 1 kΩ |
+| IREF | bias input | 100 µA into the pin, 0 powers the macro down | current source from VDD, 1 MΩ in parallel |
+| OUTP, OUTN | outputs | differential swing at least 300 mV peak | 100 fF MIM each to VSS |
+
+EN is a fast enable, not a power-down. While EN is low, ENB pulls VG to VSS so the pair is off and its loop gain is zero, and a keeper nfet from CT to the pair's common source carries the tail current, so CT stays where it runs. Removing IREF powers the macro down. The tail settles through its 0.5 µs filter, so EN must rise only after IREF has been applied for a few microseconds.
+
+## Blocks
+
+Each leaf block is an xschem schematic in `xschem/`, typed out by `xschem/draw_schematics.py` from the table in `xschem/blocks.py`, which holds every device with the reason for its size. Edit the table, not the schematics. `spice/kt_vco.spice` joins the core, the buffer and the inductor model `models/kt_ind.spice`.
+
+| Block | Contents |
+|---|---|
+| kt_pair | M1, M2, divider C1 and C2 per side, gate bias R_g, keeper from CT to the common source |
+| kt_tail | reference diode, RC filter, tail and cascode, band slice with its switch, cascode and VG replicas fed from a pfet mirror, EN divider and inverter |
+| kt_varactor | Cc per side, two pfet_01v8 varactors per side (L = 0.15 µm), R_b, VREF decoupling |
+| kt_band | C_b per side, nfet switch and pull-downs, gate divider from BAND, off-state bias to CT |
+| kt_core | the four blocks, RCM and the fixed MIM per node |
+| kt_buffer | input MIM divider, CS nfet pair biased from NBIAS, res_high_po loads |
+
+## Divider ratio
+
+The divider ratio n is the noise-matching knob of the reference thesis (Monolithic RF LC voltage-controlled oscillator, §3.2, equations 3.5 to 3.12). The noise bench sweeps C2 at the DC operating point with EN high (band 0, VTUNE 0.9 V), measures n as the ratio of tank to gate swing at resonance, the start-up loop gain LG and the tank's loss resistance R by .ac, and the short-circuit noise current of the active circuit into the tank by .noise. F = 1 + R s_other/4kT + R s_pair/(4kT LG), where s_pair is the pair's channel noise and s_other the rest of the pair, the tail and RCM. The tail's own term, γ(4/9) g_m,tail R after Rael and Abidi (CICC 2000), is printed beside F and is 3.5 at tt. The table comes from `make noise-sweep` (record `doc/records/noise.txt`, schematic).
+
+| n (tt) | F at tt | LG at tt | F at ss_cold | LG at ss_cold |
+|---|---|---|---|---|
+| 1.40 | 4.83 dB | 2.44 | 5.10 dB | 2.71 |
+| 1.49 (drawn) | 5.03 dB | 2.24 | 5.23 dB | 2.56 |
+| 1.60 | 5.25 dB | 2.05 | 5.52 dB | 2.28 |
+| 1.81 | 5.64 dB | 1.76 | 5.91 dB | 1.96 |
+| 2.02 | 6.02 dB | 1.53 | 6.28 dB | 1.71 |
+| 2.23 | 6.37 dB | 1.36 | 6.63 dB | 1.52 |
+| 2.55 | 6.86 dB | 1.15 | 7.12 dB | 1.29 |
+| 3.07 | 7.61 dB | 0.91 | 7.85 dB | 1.03 |
+
+The pair's noise dominates, and for an ideal pair it grows as γn, so F rises with n over the whole range. The MOS pair's input noise current is small, so the thesis's optimum lies below n = 1.3, which the drawn C1 cannot reach (C2 would fall below 20 fF). n = 1.5 sits at the lower bound that the voltage plan sets: at ss_cold, 1.62 V, band 1 and VTUNE 1.6 V the on device keeps only 0.15 V of V_DS at the tank's trough (`doc/records/crossing.txt`), and a smaller n raises the gate swing and drives it further into triode for 0.2 dB of F. The upper bound, a loop gain of 2 at ss_cold, lies near n = 1.8 in band 0. The row for F (3 dB at tt) is a stretch row and is not met.
+
+## Using the project
+
+You need the sign-off command `signoff` (installed on the project's machines), ngspice, xschem and the SKY130 kit under `PDK_ROOT`, and Python 3.11 with numpy, scipy, matplotlib and pytest. The Makefile installs the Python packages on first use.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the schematics, runs the osc bench at typical (band 1, VTUNE 0.9 V) and prints frequency, swing and start-up, and plots the output spectrum into `doc/plots/spectrum_tt.png` |
+| `make test` | runs the tests in `tests/`, then `signoff run` on every configuration in `signoff/` |
+| `make records` | runs the records outside CI into `doc/records/` (divider sweep, enable, power-up, supply step, crossing) |
+
+The sign-off's last line is its verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The times are for one run on one core of this machine, from the run folders of `signoff sim`.
+
+| Bench | Analysis | Figures | Runs in a sign-off | Time a run |
+|---|---|---|---|---|
+| osc | 2.1 µs transient from EN (low at 2.0 µs), 4 ps step, seeded noise across the tank | freq_ghz, startup_ns, spur_dbc, drift_mhz, swing_mv, idd_ma, vmax_v | 46 | about 95 s |
+| tuning | 32 transients of 410 ns, VTUNE 0.2 to 1.6 V in 0.1 V steps in each band, and two tail currents | f_low_ghz, f_high_ghz, overlap_mhz, knee_v, kvco_peak_mhz_per_v, df_di_mhz_per_ma | 3 | about 530 s |
+| pushing | three transients at 1.62, 1.80 and 1.98 V | pushing_mhz_per_v | 6 | about 50 s |
+| loopgain | .ac with EN high, with IREF at zero and with EN low | loop_gain, modes, loop_gain_off | 12 | about 1 s |
+| tail | .ac from IREF to the tail current, .noise at CT | filter_corner_khz, gm_tail_ms | 3 | about 1 s |
+| noise | .ac and .noise over n | f_db | 1 | about 2 s |
+
+The osc bench reads the frequency from zero crossings over 1.0 to 2.0 µs, the spur from a Blackman-Harris FFT over the same window with the main lobes of the carrier and its harmonics left out, the swing as half the differential peak-to-peak over the last 100 ns of that window, and vmax_v as the largest voltage between any two terminals of any device in the macro over the whole run, naming the device in its log. The tuning bench takes each band's top as its lowest frequency between VTUNE = 0.2 V and its knee, because a synthesizer loop working on the falling branch can latch at the low rail above that.
+
+## Records
+
+The records outside CI are in `doc/records/`, each with the command that made it. All are from the schematic.
+
+| Record | What it shows | Result |
+|---|---|---|
+| `noise.txt` | the divider sweep at tt and ss_cold | the table above |
+| `crossing.txt` | ss_cold, 1.62 V, band 1, VTUNE 1.6 V: the pair's g_m and g_ds, the tail's headroom and the on device's V_DS at the trough | g_m 37.3 mS, g_ds 1.64 mS, V_DS 0.146 V |
+| `enable.txt` | a kick 200 ns before EN, then 20 µs after EN with the varactor gate and the frequency | ENABLE_RESULT |
+| `powerup.txt` | IREF from 0 to 100 µA at 1.98 V, VTUNE 1.6 V, band 1, over 0.3 ms, with vmax and its device | vmax equals the supply at every corner |
+| `supply_step.txt` | a 10 mV step of VDD at 1.5 µs | 0.83 MHz within 40 ns, 0.17 MHz after 0.8 µs |
+
+## Status
+
+The open items are in `signoff/pending`, which CI prints: the two frequency rows above, the model and its rows, the drawn core with its DRC, LVS and extracted simulation, the datasheet, the model and layout faults, and the crossing runs. One circuit fault is planted (`tests/faults/divider_sizes_swapped.patch`, the divider's two sizes exchanged), and the sign-off must see the loop_gain row fail with it. Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.
