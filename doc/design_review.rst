@@ -90,8 +90,8 @@ Review of the plan
      - The band switch gates sit at the pin level, so gate to drain exceeds 1.98 V by
        millivolts.
      - blocks
-     - Every gate driven from a pin is fed through a res_high_po divider 50 mV below the
-       pin, with 0.5 to 0.8 pF at its tap.
+     - Every gate driven from a pin is fed through a res_high_po divider about 60 mV below
+       the pin, with 0.5 to 0.8 pF at its tap.
      - vmax_v row at 1.98 V in both bands, with the worst device named in the log.
    * - R10
      - 46 osc runs of 2 us at a 4 ps step may not fit 30 minutes.
@@ -152,7 +152,7 @@ Cases from a second reading
        Held: a 0.15 mA tail step during oscillation moved the carrier by -28 MHz
        (about -185 MHz/mA; tt, band 0, VTUNE 1.2 V, prototype schematic).
      - blocks
-     - R_b is about 1 kohm and VREF has 20 pF on chip. With this, df_di is 1.3 MHz/mA at
+     - R_b is about 1 kohm and VREF has 20 pF on chip. With this, df_di is 9.1 MHz/mA at
        tt. The part of CT that still reaches the gates at 1 MHz (0.13 at tt, through R_b
        and VREF's source) and the FM terms go into the model, which is not built yet.
      - tuning bench (df_di_mhz_per_ma, from two runs 10 % apart in tail current); tail
@@ -199,9 +199,9 @@ Review of the first circuit
      - The measured tail sensitivity may be amplitude-to-phase conversion, which R_b
        does not remove.
      - margin
-     - Re-measured with R_b at 1 kohm: 1.3 MHz/mA at tt from two settled runs, so the
-       static path is small. The tail noise at 1 MHz is large (384 pA/rtHz at tt), so a
-       lower filter resistance at the same corner is the next step.
+     - Re-measured with R_b at 1 kohm: 9.1 MHz/mA at tt, -2.2 at ss_cold and 7.9 at ff_hot,
+       from two settled runs 10 % apart. The tail noise at 1 MHz is large (430 pA/rtHz at
+       tt), so a lower filter resistance at the same corner is the next step.
      - tuning and tail benches; the FM terms go into the model (pending).
    * - V3
      - FM from R_b and from VREF's source reaches about -119 dBc/Hz together, and R_b
@@ -215,7 +215,7 @@ Review of the first circuit
        ss, -40 C.
      - blocks
      - RF is 6 um long (about 6.9 kohm with its heads).
-     - filter_corner_khz row: 331 kHz at ss_cold, 387 kHz at tt (tail bench, schematic).
+     - filter_corner_khz row: 334 kHz at ss_cold, 389 kHz at tt (tail bench, schematic).
    * - V5
      - The keeper turns off before the pair conducts, so CT still steps at EN.
      - margin

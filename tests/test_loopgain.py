@@ -10,10 +10,9 @@ import numpy as np
 import pytest
 
 from measure import loopgain
+from figure_lines import parse_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^([A-Za-z0-9_]+) = (\S+)$")
-LOOSE_FIGURE = re.compile(r"\b\w+ = [-+.\d]")
 
 R_TANK = 200.0
 L_TANK = 2e-9
@@ -55,17 +54,6 @@ def run_cli(folder, extra_env=None):
     env.update(extra_env or {})
     return subprocess.run([sys.executable, "-m", "measure.loopgain"], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60)
-
-
-def parse_figures(stdout):
-    results = {}
-    for line in stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            results[match.group(1)] = float(match.group(2))
-        else:
-            assert not LOOSE_FIGURE.search(line), f"log line looks like a figure: {line}"
-    return results
 
 
 def analyse(on, tank, off):

@@ -10,10 +10,9 @@ from pathlib import Path
 import pytest
 
 from measure import noise_factor as nf
+from figure_lines import parse_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^([A-Za-z0-9_]+) = (\S+)$")
-LOOSE_FIGURE = re.compile(r"\b\w+ = [-+.\d]")
 K = 1.380649e-23
 T = 300.0
 
@@ -48,17 +47,6 @@ def run_cli(folder, *options, temp="27"):
         env["SIGNOFF_TEMP"] = temp
     return subprocess.run([sys.executable, "-m", "measure.noise_factor", *options], cwd=ROOT,
                           env=env, capture_output=True, text=True, timeout=60)
-
-
-def parse_figures(stdout):
-    results = {}
-    for line in stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            results[match.group(1)] = float(match.group(2))
-        else:
-            assert not LOOSE_FIGURE.search(line), f"log line looks like a figure: {line}"
-    return results
 
 
 # Known answers

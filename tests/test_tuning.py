@@ -11,10 +11,9 @@ import numpy as np
 import pytest
 
 from measure import tuning
+from figure_lines import parse_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^([A-Za-z0-9_]+) = (\S+)$")
-LOOSE_FIGURE = re.compile(r"\b\w+ = [-+.\d]")
 VTUNE = np.round(np.arange(2, 17) * 0.1, 10)
 
 
@@ -52,17 +51,6 @@ def run_cli(folder, *options):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, "-m", "measure.tuning", *options], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60)
-
-
-def parse_figures(stdout):
-    results = {}
-    for line in stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            results[match.group(1)] = float(match.group(2))
-        else:
-            assert not LOOSE_FIGURE.search(line), f"log line looks like a figure: {line}"
-    return results
 
 
 def analyse(curves):

@@ -26,11 +26,11 @@ Every figure below comes from the schematic netlists (no layout is extracted yet
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| function_typical | 2.2 to 2.7 GHz | 2.367 GHz (band 1), 2.500 GHz (band 0) | tt, VTUNE 0.9 V | osc | met |
+| function_typical | 2.2 to 2.7 GHz | 2.347 GHz (band 1), 2.469 GHz (band 0) | tt, VTUNE 0.9 V | osc | met |
 | function_corners | 2.2 to 2.7 GHz | 2.1986 GHz | ss_cold, band 1, VTUNE 1.6 V | osc | unmet, pending |
 | startup_ns | at most 1000 ns | 58.1 ns | ss_cold, band 1, VTUNE 1.6 V | osc | met |
 | spur_dbc | at most −40 dBc | −89.4 dBc | ff_hot, band 1, VTUNE 1.6 V | osc | met |
-| startup_ns_mismatch, spur_dbc_mismatch | as above, 10 samples | MISMATCH_FIGURES | tt, VTUNE 0.9 V | osc | MISMATCH_STATUS |
+| startup_ns_mismatch, spur_dbc_mismatch | as above, 10 samples a band | 46.5 ns, −89.4 dBc (20 samples) | tt, VTUNE 0.9 V | osc | met |
 | loop_gain | at least 2 | 2.34 | ss_cold, band 1, VTUNE 0.2 V | loopgain | met |
 | modes | exactly 1 | 1 | every corner | loopgain | met |
 | f_low_ghz | at most 2.36 GHz | 2.3637 GHz | ff_hot | tuning | unmet, pending |
