@@ -1,7 +1,6 @@
 """Loop gain checks"""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path

@@ -141,7 +141,7 @@ The records outside CI are in `doc/records/`, each with the command that made it
 |---|---|---|
 | `noise.txt` | the divider sweep at tt and ss_cold | the table above |
 | `crossing.txt` | ss_cold, 1.62 V, band 1, VTUNE 1.6 V: the pair's g_m and g_ds, the tail's headroom and the on device's V_DS at the trough | g_m 37.3 mS, g_ds 1.64 mS, V_DS 0.146 V |
-| `enable.txt` | a kick 200 ns before EN, then 20 µs after EN with the varactor gate and the frequency | ENABLE_RESULT |
+| `enable.txt` | a kick 200 ns before EN, then 20 µs after EN with the varactor gate and the frequency | no swing before EN; 50 ns after EN the gates sit 39 mV below VREF and the carrier is 10 MHz low; from 250 ns after EN it is within 0.1 MHz of its final 2.3435 GHz, with no drift to 20 µs |
 | `powerup.txt` | IREF from 0 to 100 µA at 1.98 V, VTUNE 1.6 V, band 1, over 0.3 ms, with vmax and its device | vmax equals the supply at every corner |
 | `supply_step.txt` | a 10 mV step of VDD at 1.5 µs | 0.83 MHz within 40 ns, 0.17 MHz after 0.8 µs |
 
