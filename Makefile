@@ -58,7 +58,7 @@ $(RECORDS)/supply_step.txt: netlist
 	scripts/record.sh rec_supply_step tt $@
 
 $(RECORDS)/crossing.txt: netlist
-	scripts/record.sh rec_crossing ss_cold $@
+	scripts/record.sh rec_crossing tt,ss_cold,ff_hot $@
 
 clean:
 	rm -rf build

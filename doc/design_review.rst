@@ -40,7 +40,8 @@ Review of the plan
      - blocks
      - BAND = 0 switches off a fifth of the tail; R_CM is 153 ohm.
      - vmax_v row at ff_hot, band 0, VTUNE 0.2 V; record ``doc/records/crossing.txt``
-       prints the on device's V_DS at the trough at ss_cold, band 1, VTUNE 1.6 V.
+       prints the on device's V_DS at the trough at band 1, VTUNE 1.6 V (0.146 V at
+       ss_cold).
    * - R3
      - A 100 um pair gives a loop gain of 1.1 to 1.7 at ss, -40 C.
      - blocks
@@ -223,7 +224,12 @@ Review of the first circuit
        about 20 ns of EN.
      - ``doc/records/enable.txt`` logs the gate voltage and frequency after EN.
    * - V6
-     - The main cascode may sit in triode at ff, 85 C.
+     - The main cascode sits in triode at ff, 85 C, with VC taken from VDD through a
+       resistor.
      - minor
-     - Checked at the operating point of each corner.
-     - ``doc/records/crossing.txt`` prints the V_DS margin of the tail and cascode.
+     - VC now comes from a replica of the cascode at its current density over 2.7 kohm,
+       fed from the pfet mirror. The V_DS margins over V_DSsat are 0.05, 0.08 and
+       -0.01 V for the tail device and 0.07, 0.06 and 0.09 V for the cascode at tt,
+       ss_cold and ff_hot, so the tail device sits at the edge of saturation at ff_hot.
+       This stays open as a minor item for the corners.
+     - ``doc/records/crossing.txt`` (tt, ss_cold and ff_hot).

@@ -31,7 +31,7 @@ Every figure below comes from the schematic netlists (no layout is extracted yet
 | startup_ns | at most 1000 ns | 58.1 ns | ss_cold, band 1, VTUNE 1.6 V | osc | met |
 | spur_dbc | at most −40 dBc | −89.4 dBc | ff_hot, band 1, VTUNE 1.6 V | osc | met |
 | startup_ns_mismatch, spur_dbc_mismatch | as above, 10 samples a band | 46.5 ns, −89.4 dBc (20 samples) | tt, VTUNE 0.9 V | osc | met |
-| loop_gain | at least 2 | 2.34 | ss_cold, band 1, VTUNE 0.2 V | loopgain | met |
+| loop_gain | at least 2 | 2.34 | ss_cold, band 0, VTUNE 0.2 V | loopgain | met |
 | modes | exactly 1 | 1 | every corner | loopgain | met |
 | f_low_ghz | at most 2.36 GHz | 2.3637 GHz | ff_hot | tuning | unmet, pending |
 | f_high_ghz | at least 2.50 GHz | 2.5205 GHz | ss_cold | tuning | met |
@@ -74,7 +74,7 @@ The 2.36 to 2.50 GHz coverage and the 2.2 to 2.7 GHz function rows pull the low 
 | IREF | bias input | 100 µA into the pin, 0 powers the macro down | current source from VDD, 1 MΩ in parallel |
 | OUTP, OUTN | outputs | differential swing at least 300 mV peak | 100 fF MIM each to VSS |
 
-EN is a fast enable, not a power-down. While EN is low, ENB pulls VG to VSS so the pair is off and its loop gain is zero, and a keeper nfet from CT to the pair's common source carries the tail current, so CT stays where it runs. Removing IREF powers the macro down. The tail settles through its 0.5 µs filter, so EN must rise only after IREF has been applied for a few microseconds.
+EN is a fast enable, not a power-down. While EN is low, ENB pulls VG to VSS so the pair is off and its loop gain is zero, and a keeper nfet from CT to the pair's common source carries the tail current, so CT stays where it runs. Removing IREF powers the macro down. The tail settles through its filter (a time constant of about 0.4 µs), so EN must rise only after IREF has been applied for a few microseconds.
 
 ## Blocks
 
@@ -140,7 +140,7 @@ The records outside CI are in `doc/records/`, each with the command that made it
 | Record | What it shows | Result |
 |---|---|---|
 | `noise.txt` | the divider sweep at tt and ss_cold | the table above |
-| `crossing.txt` | ss_cold, 1.62 V, band 1, VTUNE 1.6 V: the pair's g_m and g_ds, the tail's headroom and the on device's V_DS at the trough | g_m 37.3 mS, g_ds 1.64 mS, V_DS 0.146 V |
+| `crossing.txt` | band 1, VTUNE 1.6 V at tt, ss_cold and ff_hot: the pair's g_m and g_ds, the tail's and cascode's V_DS margins and the on device's V_DS at the trough | at ss_cold, 1.62 V: g_m 37.3 mS, g_ds 1.64 mS, V_DS 0.146 V at the trough; the tail device sits at the edge of saturation at ff_hot (margin −0.01 V) |
 | `enable.txt` | a kick 200 ns before EN, then 20 µs after EN with the varactor gate and the frequency | no swing before EN; 50 ns after EN the gates sit 39 mV below VREF and the carrier is 10 MHz low; from 250 ns after EN it is within 0.1 MHz of its final 2.3435 GHz, with no drift to 20 µs |
 | `powerup.txt` | IREF from 0 to 100 µA at 1.98 V, VTUNE 1.6 V, band 1, over 0.3 ms, with vmax and its device | vmax equals the supply at every corner |
 | `supply_step.txt` | a 10 mV step of VDD at 1.5 µs | 0.83 MHz within 40 ns, 0.17 MHz after 0.8 µs |
