@@ -97,7 +97,8 @@ Review of the plan
    * - R10
      - 46 osc runs of 2 us at a 4 ps step may not fit 30 minutes.
      - margin
-     - Measured: one osc run takes about 95 s at tt.
+     - Measured: one osc run takes about 95 s at tt, and the whole ``.ci/run`` took
+       829 s on 8 cores.
      - ``.ci/run`` prints its wall time; the README records each bench's time.
    * - R11
      - The buffer draws more in oscillation than at rest.

@@ -131,6 +131,8 @@ Every bench is a plain ngspice deck in `benches/`, with its measurement code in 
 | tail | .ac from IREF to the tail current, .noise at CT | filter_corner_khz, gm_tail_ms | 3 | about 1 s |
 | noise | .ac and .noise over n | f_db | 1 | about 2 s |
 
+A whole `.ci/run` (tests, netlists, the sign-off with its planted fault) took 829 s on this machine's 8 cores, with one ngspice thread a run.
+
 The osc bench reads the frequency from zero crossings over 1.0 to 2.0 µs, the spur from a Blackman-Harris FFT over the same window with the main lobes of the carrier and its harmonics left out, the swing as half the differential peak-to-peak over the last 100 ns of that window, and vmax_v as the largest voltage between any two terminals of any device in the macro over the whole run, naming the device in its log. The tuning bench takes each band's top as its lowest frequency between VTUNE = 0.2 V and its knee, because a synthesizer loop working on the falling branch can latch at the low rail above that.
 
 ## Records
