@@ -19,7 +19,7 @@ rrefp vdd iref 1meg
 
 xdut vdd 0 en band vtune vref iref outp outn kt_vco
 
-* divider input load
+* divider input load, 100 fF of MIM each side
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 

@@ -19,11 +19,11 @@ rrefp vdd iref 1meg
 
 xdut vdd 0 en band vtune vref iref outp outn kt_vco
 
-* divider input load
+* divider input load, 100 fF of MIM each side
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 
-* kick once the pair is on
+* kick once the pair is on; 1 mA for 0.3 ns is far above the tank's noise
 ikick xdut.tp xdut.tn dc 0 pwl(0 0 20n 0 20.1n 1m 20.3n 1m 20.4n 0)
 
 .control

@@ -152,7 +152,8 @@ Cases from a second reading
    * - C1
      - Tail-filter noise moves CT, and with R_b at 2 Mohm the varactor gates follow.
        Held: a 0.15 mA tail step during oscillation moved the carrier by -28 MHz
-       (about -185 MHz/mA; tt, band 0, VTUNE 1.2 V, prototype schematic).
+       (about -185 MHz/mA; tt, band 0, VTUNE 1.2 V). This came from a scratch deck of the
+       first cut before the benches existed, which is not kept in the project.
      - blocks
      - R_b is about 1 kohm and VREF has 20 pF on chip. With this, df_di is 9.1 MHz/mA at
        tt. The part of CT that still reaches the gates at 1 MHz (0.13 at tt, through R_b
@@ -192,8 +193,10 @@ Review of the first circuit
      - Fix
      - Test or run
    * - V1
-     - Band 1 at VTUNE 1.6 V has no window: with -3.6 % and +3.9 % corner shifts the
-       typical frequency must lie between 2.282 and 2.271 GHz.
+     - Band 1 at VTUNE 1.6 V has no window: with -3.6 % and +3.9 % corner shifts (a
+       small-signal estimate from a scratch deck, not kept) the typical frequency must lie
+       between 2.282 and 2.271 GHz. The tuning bench later gave -3.6 % and +3.7 % at
+       every corner.
      - blocks
      - Still open, as C2: move capacitance from MIM to thin-oxide MOS devices.
      - function_corners and f_low_ghz rows; pending.
