@@ -17,9 +17,8 @@ kit:
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "kit $(PDK) not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
 
-# Draw the schematics from the block table, then netlist them with xschem
+# Netlist the schematics with xschem
 netlist: kit
-	$(PYTHON) xschem/draw_schematics.py
 	bash xschem/netlist.sh build/netlist
 
 # Run the osc bench at typical and plot its spectrum

@@ -13,16 +13,11 @@ fi
 out=$1
 shift
 
-# Take the top blocks from the table unless named
+# Netlist the top blocks unless others are named
 if [ $# -gt 0 ]; then
     tops=("$@")
 else
-    names=$(python3 "$here/draw_schematics.py" --list-top)
-    read -r -a tops <<< "$names"
-fi
-if [ ${#tops[@]} -eq 0 ]; then
-    echo "netlist: no top blocks to netlist" >&2
-    exit 2
+    tops=(kt_core kt_buffer)
 fi
 
 if [ ! -f "$schematics/xschemrc" ]; then
@@ -38,7 +33,7 @@ for name in "${tops[@]}"; do
     schematic=$schematics/$name.sch
     netlist=$out/$name.spice
     if [ ! -f "$schematic" ]; then
-        echo "netlist: $schematic is missing, run draw_schematics.py first" >&2
+        echo "netlist: $schematic is missing" >&2
         status=1
         continue
     fi

@@ -78,7 +78,7 @@ EN is a fast enable, not a power-down. While EN is low, ENB pulls VG to VSS so t
 
 ## Blocks
 
-Each leaf block is an xschem schematic in `xschem/`, typed out by `xschem/draw_schematics.py` from the table in `xschem/blocks.py`, which holds every device with the reason for its size. Edit the table, not the schematics. `spice/kt_vco.spice` joins the core, the buffer and the inductor model `models/kt_ind.spice`.
+Each leaf block is an xschem schematic in `xschem/`, drawn with wires in the usual topology and with the reason for each device's size written beside it. The schematics are the sources, and you change a size by editing W, L and nf of a transistor or W and L of a MIM capacitor in xschem. Because the netlist carries the junction areas and perimeters of each MOS (ad, as, pd, ps, nrd, nrs) as plain numbers, you must update them whenever you change W or nf, using the formulas in the kit's symbol. `tests/test_schematics.py` checks them against W and nf. Keep each block's symbol and its pin order, because the blocks above and the benches depend on them. `xschem/netlist.sh` netlists kt_core and kt_buffer into `build/netlist/`, and `spice/kt_vco.spice` joins the core, the buffer and the inductor model `models/kt_ind.spice`. The estimated capacitors (xschem's capa device) stand for MIM bottom plates and wiring until the core is drawn, and each is labelled with what it estimates.
 
 | Block | Contents |
 |---|---|
