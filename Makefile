@@ -4,10 +4,11 @@ PYTHON ?= python3
 PDK ?= sky130A
 CONFIG := signoff/kobold_tank.toml
 NETLISTS := build/netlist/kt_core.spice build/netlist/kt_buffer.spice
+LAYOUTS := layout/kt_pair.tcl
 SIM := build/signoff/kobold_tank.sim
 RECORDS := doc/records
 
-.PHONY: all kit netlist osc test pytest signoff records noise-sweep clean $(RECORDS)/noise.txt $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt
+.PHONY: all kit netlist layout osc test pytest signoff records noise-sweep clean $(RECORDS)/noise.txt $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt
 
 all: osc
 
@@ -21,6 +22,10 @@ kit:
 netlist: kit
 	$(PYTHON) xschem/draw_schematics.py
 	bash xschem/netlist.sh build/netlist
+
+# Draw the layout blocks with Magic into build/layout
+layout: kit
+	bash scripts/draw_layout.sh $(LAYOUTS)
 
 # Run the osc bench at typical and plot its spectrum
 osc: netlist

@@ -1,0 +1,96 @@
+# Drawing procs shared by the block scripts
+
+set project [file normalize [file join [file dirname [info script]] ..]]
+
+# Open an empty cell in build/layout, with its ports in order
+proc start_block {name ports} {
+    set ::ports $ports
+    set out [file join $::project build layout]
+    file mkdir $out
+    cd $out
+    file delete -force $name.mag
+    load $name -silent
+    box values 0 0 0 0
+    puts "layout: drawing $name"
+}
+
+# Generate one kit device and return its cell name
+# The generator also places an instance at the box, which is deleted here
+# so that place can put the cell where the script wants it.
+proc make_device {type params} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type scratch {*}$params
+    set cell [instance list celldef scratch]
+    if {$cell eq ""} {
+        error "generator $type failed with $params"
+    }
+    select cell scratch
+    delete
+    puts "layout: $type $params is $cell"
+    return $cell
+}
+
+# Place a device cell with its origin at (x, y) in microns
+proc place {cell name x y {transform {}}} {
+    getcell $cell child 0 0 parent [um $x] [um $y] {*}$transform
+    identify $name
+}
+
+# Format a length for Magic's box and getcell commands
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+# Paint one rectangle given by two corners in microns
+proc rect {layer x1 y1 x2 y2} {
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top [expr {max($y1, $y2)}]
+    box values [um $left] [um $bottom] [um $right] [um $top]
+    paint $layer
+}
+
+# Substrate tap ring on VSS, strapped in metal1
+proc tap_ring {x1 y1 x2 y2 width} {
+    set sides [list \
+        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
+        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
+        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
+        [list [expr {$x2 - $width}] $y1 $x2 $y2]]
+    foreach side $sides {
+        foreach layer {psd locali metal1} {
+            rect $layer {*}$side
+        }
+    }
+    set inset [expr {($width - 0.17) / 2}]
+    foreach side $sides {
+        lassign $side left bottom right top
+        set left [expr {$left + $inset}]
+        set bottom [expr {$bottom + $inset}]
+        set right [expr {$right - $inset}]
+        set top [expr {$top - $inset}]
+        rect psc $left $bottom $right $top
+        rect mcon $left $bottom $right $top
+    }
+}
+
+# Label a port on metal
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name center $layer
+    set index [expr {[lsearch -exact $::ports $name] + 1}]
+    if {$index == 0} {
+        error "pin $name is not a port"
+    }
+    port make $index
+}
+
+# Write the cell and its device cells
+proc finish_block {name} {
+    select top cell
+    set used [cellname list children $name]
+    writeall force $name {*}$used
+    puts "layout: wrote [pwd]/$name.mag with [llength $used] device cells"
+    quit -noprompt
+}

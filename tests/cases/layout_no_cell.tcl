@@ -1,0 +1,4 @@
+# Layout script that writes no cell
+
+puts "layout: nothing drawn"
+quit -noprompt

@@ -2,7 +2,7 @@
 
 KOBOLD-TANK is a fully differential 2.4 GHz LC VCO hard macro on SKY130 for the frequency synthesizer of a wireless microcontroller. A cross-coupled nfet_01v8 pair is driven from the opposite tank nodes through a cap_mim_m3_1 divider of ratio n, which is chosen to minimise the active circuit's noise factor while keeping a start-up loop gain of at least two at the slow, cold corner. The tank is a 2 nH differential inductor (a lumped model with Q = 10 at 2.44 GHz, outside the drawn core), a pair of AC-coupled pfet_01v8 varactors on VTUNE and a one-bit MIM bank on BAND. A cascode nfet mirror with an RC filter sets the tail current from IREF, and a pseudo-differential common-source buffer drives the 100 fF input of the synthesizer's divider.
 
-This is the first circuit at transistor level. It oscillates in both bands at typical, and every row of the specification has its bench. The core is not drawn yet, so every figure below comes from the schematic netlists. Corners, layout, the model and the datasheet come next, and what is not met or not built stands in `signoff/pending`.
+This is the first circuit at transistor level. It oscillates in both bands at typical, and every row of the specification has its bench. Only the pair of the core is drawn so far (see Layout), and every figure below comes from the schematic netlists. Corners, the rest of the layout, the model and the datasheet come next, and what is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -106,13 +106,53 @@ The divider ratio n is the noise-matching knob of the reference thesis (Monolith
 
 The pair's noise dominates, and for an ideal pair it grows as γn, so F rises with n over the whole range. The MOS pair's input noise current is small, so the thesis's optimum lies below n = 1.3, which the drawn C1 cannot reach (C2 would fall below 20 fF). n = 1.5 sits at the lower bound that the voltage plan sets: at ss_cold, 1.62 V, band 1 and VTUNE 1.6 V the on device keeps only 0.15 V of V_DS at the tank's trough (`doc/records/crossing.txt`), and a smaller n raises the gate swing and drives it further into triode for 0.2 dB of F. The upper bound, a loop gain of 2 at ss_cold, lies near n = 1.8 in band 0. The row for F (3 dB at tt) is a stretch row and is not met.
 
+## Layout
+
+Each block of the core is drawn by a short Magic Tcl script, `layout/BLOCK.tcl`, which calls the kit's device generators with the sizes typed in it and paints its own wires and vias. The few drawing procs that the scripts share are in `layout/common.tcl`. `make layout` runs every script with Magic in batch and writes `build/layout/BLOCK.mag`, with the generated device cells beside it. The build stops when Magic reports an error on its error stream or a script writes no cell. So far kt_pair is drawn. kt_core will place one subcell per block.
+
+### kt_pair
+
+kt_pair is 95.26 µm wide and 51.10 µm tall, from (−47.63, −16.60) to (47.63, 34.50) µm about the centre of the pair array. The tap implant of the keeper's ring reaches 0.125 µm below the bottom edge.
+
+M1 and M2 share one diffusion of 124 gates of 5 µm. Each device has 30 two-finger units, in ABBA order, and two dummy gates at each end have their gate, source and drain on CS. A p-tap ring on VSS surrounds the array, and the keeper MK sits in its own ring below it. Four bands on metal2 and metal3 run over the active area and collect the stripes (CS, TP, TN and CS from the top), so TP and TN each lie between the other drain and a band of CS. TP and TN rise on metal4 over the left and right halves of the array straight into the top plates of C1B and C1A and on to the top edge. CS leaves on a metal4 plate to two straps at the bottom edge. Each gate has a metal2 track on one row of gate contacts and a metal1 track beyond the other, and the rows swap between G1 and G2. G1 is gathered at the right end and G2 at the left end, where a hub on metal2 and metal3 joins the bottom plate of C1, the top plate of C2 and R_g. Apart from the array, whose ABBA order is symmetric in itself, the left half is the mirror image of the right half with the sides exchanged.
+
+| Port | Layer | Place (µm) |
+|---|---|---|
+| TP | metal4 | top edge, x from −26 to −2 |
+| TN | metal4 | top edge, x from 2 to 26 |
+| CS | metal4 and metal3 | bottom edge, x from −14 to −4 and from 4 to 14 |
+| CT | metal3 and metal2 | bottom edge, x from −1.2 to 1.2 |
+| ENB | metal2 | bottom edge, x from −1.95 to −1.45 |
+| VG | metal2 | line at y from −6.8 to −6.2 across the block, labelled at the left edge |
+| VSS | metal1 | guard ring of the pair, labelled at its lower left corner |
+
+The checks below were run on kt_pair outside the sign-off, because no configuration lists the block yet. LVS used `signoff extract` on a scratch configuration whose schematic is the kt_pair netlist without CP1A and CP1B. Those two capacitors are wire-load estimates of C1's bottom plate, and the extracted layout takes their place.
+
+| Check | Result |
+|---|---|
+| Magic DRC, full rules (`drc(full)`) | 0 errors |
+| KLayout DRC, the kit's deck with front end, back end and off-grid rules, one thread | 0 errors |
+| LVS against the schematic | match (nine devices, nine nets) |
+| Density rules | not run, they apply to a finished tile |
+
+The extracted wiring capacitance shows how closely the two sides match.
+
+| Between | Side A (fF) | Side B (fF) |
+|---|---|---|
+| drain and CS (TP, TN) | 75.8 | 75.9 |
+| gate and the opposite drain (G1 to TN, G2 to TP) | 68.1 | 67.7 |
+| gate and its own drain (G1 to TP, G2 to TN) | 6.1 | 5.8 |
+| gate and CS | 12.7 | 13.0 |
+| gate and VSS | 47.4 | 45.8 |
+
 ## Using the project
 
-You need the sign-off command `signoff` (installed on the project's machines), ngspice, xschem and the SKY130 kit under `PDK_ROOT`, and Python 3.11 with numpy, scipy, matplotlib and pytest. The Makefile installs the Python packages on first use.
+You need the sign-off command `signoff` (installed on the project's machines), ngspice, xschem, Magic and the SKY130 kit under `PDK_ROOT`, and Python 3.11 with numpy, scipy, matplotlib and pytest. The Makefile installs the Python packages on first use.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics, runs the osc bench at typical (band 1, VTUNE 0.9 V) and prints frequency, swing and start-up, and plots the output spectrum into `doc/plots/spectrum_tt.png` |
+| `make layout` | draws the layout blocks with Magic into `build/layout/` (see Layout) |
 | `make test` | runs the tests in `tests/`, then `signoff run` on every configuration in `signoff/` |
 | `make records` | runs the records outside CI into `doc/records/` (divider sweep, enable, power-up, supply step, crossing) |
 
