@@ -16,16 +16,24 @@ def draw(*scripts):
                           capture_output=True, text=True, timeout=900)
 
 
-def test_make_layout_draws_the_pair():
-    log("make layout must write build/layout/kt_pair.mag and its device cells")
+INSTANCES = {
+    "kt_pair": ["C1A", "C1B", "C2A", "C2B", "MK", "MP", "RGA", "RGB"],
+    "kt_band": ["CBA", "CBB", "CG", "MPA", "MPB", "MS", "RD1", "RD2", "ROA", "ROB"],
+}
+
+
+def test_make_layout_draws_every_block():
+    log("make layout must write each block's cell and its device cells")
     done = subprocess.run(["make", "-s", "layout"], cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert done.returncode == 0, done.stderr
-    cell = ROOT / "build" / "layout" / "kt_pair.mag"
-    assert cell.is_file()
-    used = dict(line.split()[2:0:-1] for line in cell.read_text().splitlines() if line.startswith("use "))
-    assert sorted(used) == ["C1A", "C1B", "C2A", "C2B", "MK", "MP", "RGA", "RGB"]
-    for name in set(used.values()):
-        assert (cell.parent / f"{name}.mag").is_file(), name
+    for block, instances in INSTANCES.items():
+        cell = ROOT / "build" / "layout" / f"{block}.mag"
+        assert cell.is_file(), block
+        used = dict(line.split()[2:0:-1] for line in cell.read_text().splitlines() if line.startswith("use "))
+        log(f"{block}: {len(used)} instances")
+        assert sorted(used) == instances
+        for name in set(used.values()):
+            assert (cell.parent / f"{name}.mag").is_file(), name
 
 
 def test_unknown_layer_fails():

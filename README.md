@@ -2,7 +2,7 @@
 
 KOBOLD-TANK is a fully differential 2.4 GHz LC VCO hard macro on SKY130 for the frequency synthesizer of a wireless microcontroller. A cross-coupled nfet_01v8 pair is driven from the opposite tank nodes through a cap_mim_m3_1 divider of ratio n, which is chosen to minimise the active circuit's noise factor while keeping a start-up loop gain of at least two at the slow, cold corner. The tank is a 2 nH differential inductor (a lumped model with Q = 10 at 2.44 GHz, outside the drawn core), a pair of AC-coupled pfet_01v8 varactors on VTUNE and a one-bit MIM bank on BAND. A cascode nfet mirror with an RC filter sets the tail current from IREF, and a pseudo-differential common-source buffer drives the 100 fF input of the synthesizer's divider.
 
-This is the first circuit at transistor level. It oscillates in both bands at typical, and every row of the specification has its bench. Only the pair of the core is drawn so far (see Layout), and every figure below comes from the schematic netlists. Corners, the rest of the layout, the model and the datasheet come next, and what is not met or not built stands in `signoff/pending`.
+This is the first circuit at transistor level. It oscillates in both bands at typical, and every row of the specification has its bench. Only the pair and the band bank of the core are drawn so far (see Layout), and every figure below comes from the schematic netlists. Corners, the rest of the layout, the model and the datasheet come next, and what is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -108,7 +108,7 @@ The pair's noise dominates, and for an ideal pair it grows as γn, so F rises wi
 
 ## Layout
 
-Each block of the core is drawn by a short Magic Tcl script, `layout/BLOCK.tcl`, which calls the kit's device generators with the sizes typed in it and paints its own wires and vias. The few drawing procs that the scripts share are in `layout/common.tcl`. `make layout` runs every script with Magic in batch and writes `build/layout/BLOCK.mag`, with the generated device cells beside it. The build stops when Magic reports an error on its error stream or a script writes no cell. So far kt_pair is drawn. kt_core will place one subcell per block.
+Each block of the core is drawn by a short Magic Tcl script, `layout/BLOCK.tcl`, which calls the kit's device generators with the sizes typed in it and paints its own wires and vias. The few drawing procs that the scripts share are in `layout/common.tcl`. `make layout` runs every script with Magic in batch and writes `build/layout/BLOCK.mag`, with the generated device cells beside it. The build stops when Magic reports an error on its error stream or a script writes no cell. So far kt_pair and kt_band are drawn. kt_core will place one subcell per block.
 
 ### kt_pair
 
@@ -144,6 +144,54 @@ The extracted wiring capacitance shows how closely the two sides match.
 | gate and its own drain (G1 to TP, G2 to TN) | 6.1 | 5.8 |
 | gate and CS | 12.7 | 13.0 |
 | gate and VSS | 47.4 | 45.8 |
+
+### kt_band
+
+kt_band is 49.00 µm wide and 70.20 µm tall, from (−24.50, −59.90) to (24.50, 10.30) µm about the centre of the switch.
+
+The switch MS lies on its side in the middle of the top row, between CBA on the left and CBB on the right, so its source and drain stripes run across the vertical axis. The six SA stripes take their vias over the left half of the device and the seven SB stripes over the right half, and each half is gathered by a band on metal2 and metal3 that runs straight into the bottom plate of its own C_b. TP and TN rise on metal4 from the top plates to the top edge. MPA and MPB sit below the switch in its guard ring, with their drains on the bands. The gate is contacted on both sides of the switch, and the two rails meet below it, where a via stack takes BG up to metal4 and down onto the top plate of CG. ROA and ROB hang below CBA and CBB, with the SA and SB ends at the top and the CT ends on a metal3 line below CG. RD2 lies under that line and RD1 to its right, and a metal2 line joins both to BG. An outer p-tap ring on VSS surrounds the block, and the bottom plate of CG is tied to the guard ring of the switch.
+
+Apart from the switch, whose odd number of stripes puts SB on both outer stripes, the left half of the tank wiring is the mirror image of the right half with SA and SB exchanged. The gate network (CG, RD1, RD2) and the CT and BAND exits are not mirrored, because they carry no RF current.
+
+Magic extracts a snake resistor of a few segments a few microns shorter than its segments add up to, so ROA and ROB are drawn as nine segments of 22.57 µm and extract at 200.01 µm. RD2 has 35 segments of 20 µm and extracts at 700.26 µm.
+
+| Port | Layer | Place (µm) |
+|---|---|---|
+| TP | metal4 | top edge, x from −22.2 to −7.7 |
+| TN | metal4 | top edge, x from 7.7 to 22.2 |
+| BAND | metal2 | bottom edge, x from 15.65 to 16.35 |
+| CT | metal3 | bottom edge, x from −0.6 to 0.6 |
+| VSS | metal1 | outer ring, labelled at its lower left corner |
+
+The checks below were run on kt_band outside the sign-off, in the same way as for kt_pair. LVS used `signoff extract` on a scratch configuration whose schematic is the kt_band netlist without CPA and CPB, the estimates of the bottom plates that the extracted layout replaces. Three altered copies of that schematic (ROA at 210 µm, the gate of MPB on BAND, CBA 0.2 µm shorter) each failed the comparison.
+
+| Check | Result |
+|---|---|
+| Magic DRC, full rules (`drc(full)`) | 0 errors |
+| KLayout DRC, the kit's deck with front end, back end and off-grid rules, one thread | 0 errors |
+| LVS against the schematic | match (ten devices, eight nets) |
+| Density rules | not run, they apply to a finished tile |
+
+The extracted wiring capacitance of the two halves is given below. Magic also puts 22.9 fF between the plates of each C_b, because it counts the overlap of metal4 on metal3 inside the MIM. A lone cap_mim_m3_1 of 15.6 by 15.6 µm extracts with 22.2 fF of the same kind, so every MIM of the core will gain roughly 4 to 5 % of its value in the extracted netlist.
+
+| Between | Side A (fF) | Side B (fF) |
+|---|---|---|
+| tank node and its bottom plate (TP to SA, TN to SB) | 22.9 | 22.9 |
+| bottom plate and VSS | 10.3 | 11.0 |
+| bottom plate and BG | 2.1 | 2.4 |
+| tank node and VSS | 2.2 | 2.3 |
+| SA and SB | 12.7 | |
+
+The differential admittance between TP and TN was compared at 2.44 GHz and tt, with CT at 0.8 V, in a scratch .ac deck that is not kept in the project. The schematic includes CPA and CPB (20 fF each).
+
+| BAND | Netlist | Capacitance (fF) | Q |
+|---|---|---|---|
+| high (switch on) | schematic | 247.1 | 18.0 |
+| high (switch on) | extracted | 259.8 | 20.4 |
+| low (switch off) | schematic | 27.0 | 142 |
+| low (switch off) | extracted | 35.6 | 266 |
+
+The band step grows from 220.1 fF to 224.2 fF in the extracted netlist.
 
 ## Using the project
 
