@@ -51,15 +51,15 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Substrate tap ring on VSS, strapped in metal1
-proc tap_ring {x1 y1 x2 y2 width} {
+# Tap ring strapped in metal1, a substrate tap unless an n-tap is asked for
+proc tap_ring {x1 y1 x2 y2 width {tap psd} {contact psc}} {
     set sides [list \
         [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
         [list $x1 [expr {$y2 - $width}] $x2 $y2] \
         [list $x1 $y1 [expr {$x1 + $width}] $y2] \
         [list [expr {$x2 - $width}] $y1 $x2 $y2]]
     foreach side $sides {
-        foreach layer {psd locali metal1} {
+        foreach layer [list $tap locali metal1] {
             rect $layer {*}$side
         }
     }
@@ -70,7 +70,7 @@ proc tap_ring {x1 y1 x2 y2 width} {
         set bottom [expr {$bottom + $inset}]
         set right [expr {$right - $inset}]
         set top [expr {$top - $inset}]
-        rect psc $left $bottom $right $top
+        rect $contact $left $bottom $right $top
         rect mcon $left $bottom $right $top
     }
 }

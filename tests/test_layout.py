@@ -16,16 +16,30 @@ def draw(*scripts):
                           capture_output=True, text=True, timeout=900)
 
 
-def test_make_layout_draws_the_pair():
-    log("make layout must write build/layout/kt_pair.mag and its device cells")
+def placed(name):
+    cell = ROOT / "build" / "layout" / f"{name}.mag"
+    assert cell.is_file(), cell
+    used = dict(line.split()[2:0:-1] for line in cell.read_text().splitlines() if line.startswith("use "))
+    for device in set(used.values()):
+        assert (cell.parent / f"{device}.mag").is_file(), device
+    return used
+
+
+def test_make_layout_draws_the_blocks():
+    log("make layout must write kt_pair.mag and kt_varactor.mag with their device cells")
     done = subprocess.run(["make", "-s", "layout"], cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert done.returncode == 0, done.stderr
-    cell = ROOT / "build" / "layout" / "kt_pair.mag"
-    assert cell.is_file()
-    used = dict(line.split()[2:0:-1] for line in cell.read_text().splitlines() if line.startswith("use "))
-    assert sorted(used) == ["C1A", "C1B", "C2A", "C2B", "MK", "MP", "RGA", "RGB"]
-    for name in set(used.values()):
-        assert (cell.parent / f"{name}.mag").is_file(), name
+
+    log("checking the instances of kt_pair")
+    assert sorted(placed("kt_pair")) == ["C1A", "C1B", "C2A", "C2B", "MK", "MP", "RGA", "RGB"]
+
+    log("checking the instances of kt_varactor")
+    used = placed("kt_varactor")
+    rows = [f"MV{side}{row}" for side in "AB" for row in range(4)]
+    assert sorted(used) == sorted(["CCA", "CCB", "CR", "RBA", "RBB", *rows])
+    assert used["CCA"] == used["CCB"]
+    assert used["RBA"] == used["RBB"]
+    assert len({used[row] for row in rows}) == 1
 
 
 def test_unknown_layer_fails():

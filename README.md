@@ -2,7 +2,7 @@
 
 KOBOLD-TANK is a fully differential 2.4 GHz LC VCO hard macro on SKY130 for the frequency synthesizer of a wireless microcontroller. A cross-coupled nfet_01v8 pair is driven from the opposite tank nodes through a cap_mim_m3_1 divider of ratio n, which is chosen to minimise the active circuit's noise factor while keeping a start-up loop gain of at least two at the slow, cold corner. The tank is a 2 nH differential inductor (a lumped model with Q = 10 at 2.44 GHz, outside the drawn core), a pair of AC-coupled pfet_01v8 varactors on VTUNE and a one-bit MIM bank on BAND. A cascode nfet mirror with an RC filter sets the tail current from IREF, and a pseudo-differential common-source buffer drives the 100 fF input of the synthesizer's divider.
 
-This is the first circuit at transistor level. It oscillates in both bands at typical, and every row of the specification has its bench. Only the pair of the core is drawn so far (see Layout), and every figure below comes from the schematic netlists. Corners, the rest of the layout, the model and the datasheet come next, and what is not met or not built stands in `signoff/pending`.
+This is the first circuit at transistor level. It oscillates in both bands at typical, and every row of the specification has its bench. Only the pair and the varactors of the core are drawn so far (see Layout), and every figure below comes from the schematic netlists. Corners, the rest of the layout, the model and the datasheet come next, and what is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -108,7 +108,7 @@ The pair's noise dominates, and for an ideal pair it grows as γn, so F rises wi
 
 ## Layout
 
-Each block of the core is drawn by a short Magic Tcl script, `layout/BLOCK.tcl`, which calls the kit's device generators with the sizes typed in it and paints its own wires and vias. The few drawing procs that the scripts share are in `layout/common.tcl`. `make layout` runs every script with Magic in batch and writes `build/layout/BLOCK.mag`, with the generated device cells beside it. The build stops when Magic reports an error on its error stream or a script writes no cell. So far kt_pair is drawn. kt_core will place one subcell per block.
+Each block of the core is drawn by a short Magic Tcl script, `layout/BLOCK.tcl`, which calls the kit's device generators with the sizes typed in it and paints its own wires and vias. The few drawing procs that the scripts share are in `layout/common.tcl`. `make layout` runs every script with Magic in batch and writes `build/layout/BLOCK.mag`, with the generated device cells beside it. The build stops when Magic reports an error on its error stream or a script writes no cell. So far kt_pair and kt_varactor are drawn. kt_core will place one subcell per block.
 
 ### kt_pair
 
@@ -144,6 +144,37 @@ The extracted wiring capacitance shows how closely the two sides match.
 | gate and its own drain (G1 to TP, G2 to TN) | 6.1 | 5.8 |
 | gate and CS | 12.7 | 13.0 |
 | gate and VSS | 47.4 | 45.8 |
+
+### kt_varactor
+
+kt_varactor is 127.0 µm wide and 202.0 µm tall, from (−63.5, −124.0) to (63.5, 78.0) µm about the centre of the varactor arrays. The tap implant of its ring reaches 0.125 µm beyond every edge.
+
+CCA and CCB sit side by side at the top, and TP and TN rise from their top plates to the top edge. Below them, each side has its varactors in four rows of 82 gates of 5 µm, and both sides share one n-well on VTUNE with an n-tap ring and a centre tap. Side A on the left is the mirror image of side B on the right. CR fills the lower part of the block. The generator contacts alternate gates at alternate ends, so the script adds the missing poly contact one pad row further out, and every gate finger is contacted at both ends. Neighbouring rows share these gate bars, which are strapped in local interconnect and metal1 to metal3. The bars of each side are joined at both ends of the rows and widen at the top into the bottom plate of Cc. Every source and drain stripe has a via to a metal2 band over its row, and the bands of both sides meet on a metal2 spine on the axis, which takes VTUNE under CR to the bottom edge. R_b sits beside each array, between a metal3 arm of the gate net and a metal4 strap into the top plate of CR. A p-tap ring on VSS surrounds the block, and the bottom plate of CR is tied to it at the bottom edge.
+
+| Port | Layer | Place (µm) |
+|---|---|---|
+| TP | metal4 | top edge, x from −56 to −6 |
+| TN | metal4 | top edge, x from 6 to 56 |
+| VTUNE | metal2 | bottom edge, x from −2 to 2 |
+| VREF | metal4 | bottom edge, x from −10 to −4 |
+| VSS | metal1 | ring around the block, labelled at its lower left corner |
+
+These checks were run outside the sign-off in the same way as for kt_pair. The LVS schematic is the kt_varactor netlist without CPA and CPB, the wire-load estimates of the bottom plates of Cc.
+
+| Check | Result |
+|---|---|
+| Magic DRC, full rules (`drc(full)`) | 0 errors |
+| KLayout DRC, the kit's deck with front end, back end and off-grid rules, one thread | 0 errors |
+| LVS against the schematic | match (seven devices after parallel merging, seven nets) |
+| Density rules | not run, they apply to a finished tile |
+
+The extracted capacitance of the two sides is equal. The gate net sees less capacitance to VSS than CPA and CPB estimate (280 fF), and most of its wiring capacitance goes to VTUNE. Magic also reports capacitance between the two plates of each Cc, from metal4 over metal3, which the extracted netlist adds to Cc.
+
+| Between | Side A (fF) | Side B (fF) |
+|---|---|---|
+| gate net and VTUNE (GA, GB) | 197.3 | 197.3 |
+| gate net and VSS | 62.1 | 62.1 |
+| plates of Cc (TP to GA, TN to GB) | 302.9 | 302.9 |
 
 ## Using the project
 
