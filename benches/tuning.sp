@@ -46,22 +46,4 @@ foreach band 0 1
     echo "$band $vt $&freq_ghz" >> tuning.txt
   end
 end
-
-* step the tail by 10 % at mid-tune in the high band
-alter vband dc = 0
-alter vvt dc = 0.9
-echo "itail_ma freq_ghz" > tail_step.txt
-foreach ib 95u 105u
-  alter iref dc = $ib
-  tran 4p 410n 0 4p
-  let d = xdut.tp - xdut.tn
-  meas tran start when d=0 rise=1 td=350n
-  meas tran stop when d=0 rise=121 td=350n
-  let span = stop - start
-  let itail = l.xdut.xind.ln#branch - l.xdut.xind.lp#branch
-  meas tran itail_avg avg itail from=$&start to=$&stop
-  let freq_ghz = 120 / span / 1e9
-  let itail_ma = itail_avg * 1e3
-  echo "$&itail_ma $&freq_ghz" >> tail_step.txt
-end
 .endc

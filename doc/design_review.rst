@@ -80,7 +80,7 @@ Review of the plan
      - Superseded by C1: a 2 Mohm R_b couples CT into the gates, so R_b is about 1 kohm.
        Each FM term belongs to the model.
      - The model is not built yet (pending). The tail bench prints the CT noise and
-       gate_per_ct_1mhz, and the tuning bench df_di_mhz_per_ma.
+       gate_per_ct_1mhz, and the fm bench df_di_1mhz_mhz_per_ma and fm_tail_dbc.
    * - R8
      - Supply ripple moves CT and, through Cc, the varactor gates.
      - margin
@@ -155,11 +155,13 @@ Cases from a second reading
        (about -185 MHz/mA; tt, band 0, VTUNE 1.2 V). This came from a scratch deck of the
        first cut before the benches existed, which is not kept in the project.
      - blocks
-     - R_b is about 1 kohm and VREF has 20 pF on chip. With this, df_di is 9.1 MHz/mA at
-       tt. The part of CT that still reaches the gates at 1 MHz (0.13 at tt, through R_b
-       and VREF's source) and the FM terms go into the model, which is not built yet.
-     - tuning bench (df_di_mhz_per_ma, from two runs 10 % apart in tail current); tail
-       bench (ct_noise_nv, tail_noise_pa, gate_per_ct_1mhz); pending row for the model.
+     - R_b is about 1 kohm and VREF has 20 pF on chip. With this, a 1 MHz tail current
+       moves the carrier by 9.8 MHz/mA at tt in band 0. The part of CT that still reaches
+       the gates at 1 MHz (0.13 at tt, through R_b and VREF's source) and the FM terms go
+       into the model, which is not built yet.
+     - fm bench (df_di_1mhz_mhz_per_ma from a 45 uA, 1 MHz sine at CS during oscillation,
+       and fm_tail_dbc); tail bench (ct_noise_nv, tail_noise_pa, gate_per_ct_1mhz); pending
+       row for the model.
    * - C2
      - The locked rows leave no window for the low band at VTUNE 1.6 V with a +-7 %
        capacitance spread. Held for the first circuit (see V1).

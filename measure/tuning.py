@@ -104,23 +104,10 @@ def figures(bands):
     return results
 
 
-def tail_slope(itail_ma, freq_ghz):
-    """Frequency pushing by the tail current, in MHz/mA."""
-    if len(itail_ma) != 2:
-        raise InputError(f"tail step needs exactly two rows, not {len(itail_ma)}")
-    if np.any(np.asarray(freq_ghz) <= 0):
-        raise InputError("tail step has a frequency that is not positive (no oscillation)")
-    if itail_ma[1] == itail_ma[0]:
-        raise InputError("tail step has the same current in both rows")
-    return float((freq_ghz[1] - freq_ghz[0]) / (itail_ma[1] - itail_ma[0]) * 1e3)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.tuning",
                                      description="Band edges, overlap and KVCO from the VTUNE sweep.")
     parser.add_argument("--dir", help="run folder with tuning.txt (default: $SIGNOFF_DIR)")
-    parser.add_argument("--tail-step", action="store_true",
-                        help="require tail_step.txt and report df_di_mhz_per_ma")
     args = parser.parse_args(argv)
 
     try:
@@ -130,15 +117,6 @@ def main(argv=None):
         table = read_wrdata(path, ["band", "vtune", "freq_ghz"], min_rows=1)
         bands = split_bands(table["band"], table["vtune"], table["freq_ghz"])
         results = figures(bands)
-
-        # Read the optional tail step
-        tail_path = folder / "tail_step.txt"
-        if args.tail_step or tail_path.exists():
-            print(f"reading {tail_path}")
-            tail = read_wrdata(tail_path, ["itail_ma", "freq_ghz"], min_rows=2)
-            results["df_di_mhz_per_ma"] = tail_slope(tail["itail_ma"], tail["freq_ghz"])
-        else:
-            print(f"no {tail_path.name}, frequency pushing not reported")
     except InputError as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1

@@ -41,11 +41,6 @@ def write_tuning(folder, rows):
     (folder / "tuning.txt").write_text("\n".join(lines) + "\n")
 
 
-def write_tail(folder, rows):
-    lines = ["itail_ma freq_ghz"] + [f"{i:.6e} {f:.9e}" for i, f in rows]
-    (folder / "tail_step.txt").write_text("\n".join(lines) + "\n")
-
-
 def run_cli(folder, *options):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, "-m", "measure.tuning", *options], cwd=ROOT, env=env,
@@ -175,35 +170,6 @@ def test_swapped_sign_caught():
     assert results["f_high_ghz"] == pytest.approx(2.52)
 
 
-# Tail current step
-
-@pytest.mark.parametrize("rows", [[(4.0, 2.450), (5.0, 2.438)], [(5.0, 2.438), (4.0, 2.450)]])
-def test_tail_step(tmp_path, rows):
-    write_tuning(tmp_path, table_rows(reference_bands()))
-    write_tail(tmp_path, rows)
-    result = run_cli(tmp_path, "--tail-step")
-    print(result.stdout)
-    assert result.returncode == 0, result.stderr
-
-    # (2.438 - 2.450) GHz / (5 - 4) mA = -12 MHz/mA
-    assert parse_figures(result.stdout)["df_di_mhz_per_ma"] == pytest.approx(-12.0, rel=1e-5)
-
-
-def test_tail_step_optional(tmp_path):
-    write_tuning(tmp_path, table_rows(reference_bands()))
-    result = run_cli(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert "df_di_mhz_per_ma" not in parse_figures(result.stdout)
-
-
-def test_tail_step_required(tmp_path):
-    write_tuning(tmp_path, table_rows(reference_bands()))
-    result = run_cli(tmp_path, "--tail-step")
-    print(result.stderr)
-    assert result.returncode != 0
-    assert "tail_step.txt" in result.stderr
-
-
 # Bad input
 
 def spoiled_rows(fault):
@@ -228,7 +194,6 @@ def spoiled_rows(fault):
 @pytest.mark.parametrize("fault", [
     "incomplete", "duplicate", "zero frequency", "negative frequency", "unknown band",
     "off grid", "one band", "missing", "empty", "garbled", "nan frequency", "missing column",
-    "tail one row", "tail garbled",
 ])
 def test_bad_input_fails(tmp_path, fault):
     write_tuning(tmp_path, spoiled_rows(fault))
@@ -247,10 +212,6 @@ def test_bad_input_fails(tmp_path, fault):
     elif fault == "missing column":
         lines[0] = "band vtune"
         path.write_text("\n".join(lines))
-    elif fault == "tail one row":
-        write_tail(tmp_path, [(4.0, 2.45)])
-    elif fault == "tail garbled":
-        (tmp_path / "tail_step.txt").write_text("itail_ma freq_ghz\n4.0 2.45\n5.0 x\n")
 
     result = run_cli(tmp_path)
     print(f"{fault}: {result.stderr.strip()}")

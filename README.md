@@ -54,11 +54,29 @@ Other figures of the same runs:
 | Band 0 (high band), VTUNE 1.6 to 0.2 V | 2.391 to 2.608 GHz | 2.315 to 2.521 GHz | 2.472 to 2.681 GHz | tuning |
 | Knee of the tuning curve (knee_v) | 0.3 V | 0.5 V | 0.2 V | tuning |
 | Peak KVCO | 347 MHz/V | 411 MHz/V | 306 MHz/V | tuning |
-| df/dI of the tail at mid-tune, band 0 | 9.1 MHz/mA | −2.2 MHz/mA | 7.9 MHz/mA | tuning |
 | Tail transconductance | 36.4 mS | 43.8 mS | 29.5 mS | tail |
-| Tail current noise at 1 MHz | 430 pA/√Hz | 391 pA/√Hz | 518 pA/√Hz | tail |
+| Tail current noise at 1 MHz, band 1 | 430 pA/√Hz | 391 pA/√Hz | 518 pA/√Hz | tail |
 | Varactor gate per volt of CT at 1 MHz | 0.128 | 0.147 | 0.110 | tail |
 | Start-up loop gain, EN low (loop_gain_off) | below 0.001 | below 0.001 | below 0.001 | loopgain |
+
+The FM figures come from the schematic, from `signoff sim signoff/kobold_tank.toml fm --corner CORNER --at band=0,1` at VTUNE 0.9 V. The fm bench has no row yet.
+
+| FM figure at VTUNE 0.9 V | Band | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Carrier (carrier_ghz) | 0 | 2.4685 GHz | 2.4615 GHz | 2.5109 GHz |
+| | 1 | 2.3471 GHz | 2.3217 GHz | 2.3979 GHz |
+| Tail current noise at 1 MHz (tail_noise_pa) | 0 | 345 pA/√Hz | 316 pA/√Hz | 411 pA/√Hz |
+| | 1 | 430 pA/√Hz | 391 pA/√Hz | 518 pA/√Hz |
+| Deviation for 45 µA at 1 MHz (deviation_khz) | 0 | 439.9 kHz | 409.5 kHz | 368.2 kHz |
+| | 1 | 303.7 kHz | 643.7 kHz | 230.1 kHz |
+| FM sensitivity at 1 MHz (df_di_1mhz_mhz_per_ma) | 0 | 9.78 MHz/mA | 9.10 MHz/mA | 8.18 MHz/mA |
+| | 1 | 6.75 MHz/mA | 14.31 MHz/mA | 5.11 MHz/mA |
+| Phase lag of the FM behind the tail current | 0 | 37° | 102° | 18° |
+| | 1 | 46° | 153° | 24° |
+| Tail FM term of the phase noise at 1 MHz (fm_tail_dbc) | 0 | −112.5 dBc/Hz | −113.8 dBc/Hz | −112.5 dBc/Hz |
+| | 1 | −113.8 dBc/Hz | −108.1 dBc/Hz | −114.6 dBc/Hz |
+
+Five of the six tail FM terms lie above the −114 dBc/Hz that the specification allows for the whole phase noise at 1 MHz, and the worst is −108.1 dBc/Hz in band 1 at ss_cold. The reference diode (xmr) and the filter resistor (xrf) give 72 to 84 % of the tail's noise power, and xmn2, the nfet that feeds the pfet mirror of the cascode bias, most of the rest at ff_hot. At ss_cold the FM lags the tail current by more than 90°, so its in-phase part has the opposite sign from that at tt and ff_hot.
 
 The 2.36 to 2.50 GHz coverage and the 2.2 to 2.7 GHz function rows pull the low band's bottom in opposite directions at the two extreme corners, and the MIM-heavy tank spreads by −3.5 % and +3.7 %, which is 0.1 % more than the rows allow. Both misses are a few megahertz and stand in `signoff/pending`. The cure, thin-oxide capacitance in place of part of the fixed MIM, comes with the corners.
 
@@ -125,15 +143,18 @@ Every bench is a plain ngspice deck in `benches/`, with its measurement code in 
 | Bench | Analysis | Figures | Runs in a sign-off | Time a run |
 |---|---|---|---|---|
 | osc | 2.1 µs transient from EN (low at 2.0 µs), 4 ps step, seeded noise across the tank | freq_ghz, startup_ns, spur_dbc, drift_mhz, swing_mv, idd_ma, vmax_v | 46 | about 95 s |
-| tuning | 32 transients of 410 ns, VTUNE 0.2 to 1.6 V in 0.1 V steps in each band, and two tail currents | f_low_ghz, f_high_ghz, overlap_mhz, knee_v, kvco_peak_mhz_per_v, df_di_mhz_per_ma | 3 | about 530 s |
+| tuning | 30 transients of 410 ns, VTUNE 0.2 to 1.6 V in 0.1 V steps in each band | f_low_ghz, f_high_ghz, overlap_mhz, knee_v, kvco_peak_mhz_per_v | 3 | about 585 s |
 | pushing | three transients at 1.62, 1.80 and 1.98 V | pushing_mhz_per_v | 6 | about 50 s |
 | loopgain | .ac with EN high, with IREF at zero and with EN low | loop_gain, modes, loop_gain_off | 12 | about 1 s |
 | tail | .ac from IREF to the tail current, .noise at CT | filter_corner_khz, gm_tail_ms | 3 | about 1 s |
 | noise | .ac and .noise over n | f_db | 1 | about 2 s |
+| fm | .ac and .noise at CT with EN high, then a 2.5 µs transient from EN (4 ps step, seeded noise across the tank) with a 45 µA, 1 MHz sine from CS to VSS from 300 ns | tail_noise_pa, df_di_1mhz_mhz_per_ma, fm_tail_dbc, carrier_ghz, deviation_khz | none until its row is added | 105 to 120 s |
 
 A whole `.ci/run` (tests, netlists, the sign-off with its planted fault) took 829 s on this machine's 8 cores, with one ngspice thread a run.
 
 The osc bench reads the frequency from zero crossings over 1.0 to 2.0 µs, the spur from a Blackman-Harris FFT over the same window with the main lobes of the carrier and its harmonics left out, the swing as half the differential peak-to-peak over the last 100 ns of that window, and vmax_v as the largest voltage between any two terminals of any device in the macro over the whole run, naming the device in its log. The tuning bench takes each band's top as its lowest frequency between VTUNE = 0.2 V and its knee, because a synthesizer loop working on the falling branch can latch at the low rail above that.
+
+The fm bench measures how the tail current's noise at 1 MHz offset frequency-modulates the carrier. Its tail_noise_pa is the .noise density at CT divided by CT's response to the tail current at 1 MHz, from an .ac driven through IREF, and the log lists the devices that contribute most. In the transient, the period of every carrier cycle is taken from spline-interpolated rising zero crossings of the tank voltage, from 200 ns after the injection starts to the end of the run. A 1 MHz sine with an offset and a linear drift is fitted to the cycle frequencies, and its amplitude divided by the injected amplitude is df_di_1mhz_mhz_per_ma. The figure is a magnitude, and the log gives its phase against the injected current. With S_f = (df/dI · i_n)² the one-sided frequency noise, fm_tail_dbc = 10 log10(S_f / (2 f_m²)) at f_m = 1 MHz. Because ngspice's devices are silent in transient, this is an estimate from .noise. The injected 45 µA is 1.1 to 1.5 % of the tail current, which is 3.1 to 4.1 mA over the corners and bands. The bench fails when the tank does not oscillate through the whole fit window or an input is missing.
 
 ## Records
 
