@@ -37,8 +37,33 @@ let c1 = @c.xdut.xcore.xpair.xc1a.c1[capacitance]
 let c2 = @c.xdut.xcore.xpair.xc2a.c1[capacitance]
 set c1 = "$&c1"
 set c2 = "$&c2"
+
+* sum the tail transconductance over the tail and slice devices
 op
-let gm_tail_ms = (@m.xdut.xcore.xtail.xmt.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xtail.xmts.msky130_fd_pr__nfet_01v8[gm]) * 1e3
+let gm_sum = 0
+let gm_terms = 0
+foreach probe @m.xdut.xcore.xtail.xmt1.msky130_fd_pr__nfet_01v8[gm]
++ @m.xdut.xcore.xtail.xmt2.msky130_fd_pr__nfet_01v8[gm]
++ @m.xdut.xcore.xtail.xmt3.msky130_fd_pr__nfet_01v8[gm]
++ @m.xdut.xcore.xtail.xmt4.msky130_fd_pr__nfet_01v8[gm]
++ @m.xdut.xcore.xtail.xmt5.msky130_fd_pr__nfet_01v8[gm]
++ @m.xdut.xcore.xtail.xmt6.msky130_fd_pr__nfet_01v8[gm]
++ @m.xdut.xcore.xtail.xmt7.msky130_fd_pr__nfet_01v8[gm]
++ @m.xdut.xcore.xtail.xmt8.msky130_fd_pr__nfet_01v8[gm]
++ @m.xdut.xcore.xtail.xmts1.msky130_fd_pr__nfet_01v8[gm]
++ @m.xdut.xcore.xtail.xmts2.msky130_fd_pr__nfet_01v8[gm]
+  let gm_device = 0
+  let gm_device = $probe
+  if gm_device > 0
+    let gm_sum = gm_sum + gm_device
+    let gm_terms = gm_terms + 1
+  end
+end
+
+* Define gm_tail_ms only when all ten devices answered, because a probe that ngspice cannot find leaves gm_device at zero
+if gm_terms = 10
+  let gm_tail_ms = gm_sum * 1e3
+end
 print gm_tail_ms
 echo "$&gm_tail_ms" > gm_tail.txt
 echo "target n lg r_ohm f0_ghz" > noise_points.txt

@@ -13,7 +13,7 @@ from measure.noise_factor import noise_terms, read_temperature, tail_term
 
 POINT_COLUMNS = ["target", "n", "lg", "r_ohm", "f0_ghz"]
 ACTIVE = re.compile(r"\.xcore\.(xpair|xtail|xrcm)\b", re.I)
-TANK = re.compile(r"\.xcore\.(xvar|xband|xcf[ab])\b|\.xind\.", re.I)
+TANK = re.compile(r"\.xcore\.(xvar|xband|xfix)\b|\.xind\.", re.I)
 PAIR_DEVICE = re.compile(r"\.xcore\.xpair\.xm[12]\.", re.I)
 MOS_TOTAL = re.compile(r"^onoise\.m\.(.+\.msky130_fd_pr__[np]fet_01v8)$", re.I)
 OTHER_TOTAL = re.compile(r"^onoise_([a-z]\.?.+?)$", re.I)

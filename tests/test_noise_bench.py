@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMP_C = 27.0
 TEMP_K = TEMP_C + 273.15
 PAIR = "onoise.m.xdut.xcore.xpair.xm{}.msky130_fd_pr__nfet_01v8"
-TAIL = "onoise.m.xdut.xcore.xtail.xmt.msky130_fd_pr__nfet_01v8"
+TAIL = "onoise.m.xdut.xcore.xtail.xmt1.msky130_fd_pr__nfet_01v8"
 VARACTOR = "onoise.m.xdut.xcore.xvar.xmva1.msky130_fd_pr__pfet_01v8"
 
 
@@ -57,6 +57,20 @@ def test_split_counts_channel_once(tmp_path):
     assert s_pair == pytest.approx(2e-22, rel=1e-6)
     assert s_other == pytest.approx(2 * 2e-24 + 3e-23, rel=1e-6)
     assert s_tank == pytest.approx(4e-23 + 1e-24, rel=1e-6)
+
+
+def test_fixed_capacitance_counts_as_tank(tmp_path):
+    log("the MOS capacitor and gate resistor of kt_fixed go to the tank sum")
+    path = tmp_path / "noise_t0"
+    dump(path, 1e-22, 0.0, 3e-23, 4e-23)
+    fixed = ["onoise.m.xdut.xcore.xfix.xmfa.msky130_fd_pr__nfet_01v8 = 3.0e-12",
+             "onoise.m.xdut.xcore.xfix.xmfa.msky130_fd_pr__nfet_01v8.id = 1.0e-15",
+             "onoise_r.xdut.xcore.xfix.xrga.rbody = 2.0e-12",
+             "onoise_r.xdut.xcore.xfix.xrga.rbody_thermal = 2.0e-12"]
+    path.write_text(path.read_text() + "\n".join(fixed) + "\n")
+    s_pair, s_other, s_tank = split_densities(read_contributions(path))
+    assert s_other == pytest.approx(3e-23, rel=1e-6, abs=0)
+    assert s_tank == pytest.approx(4e-23 + 1e-24 + 9e-24 + 4e-24, rel=1e-6, abs=0)
 
 
 def test_known_noise_factor(tmp_path):

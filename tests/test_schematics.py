@@ -14,7 +14,7 @@ FAULT_PATCH = ROOT / "tests" / "faults" / "divider_sizes_swapped.patch"
 KIT_DIR = (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / os.environ.get("PDK", "sky130A")
            / "libs.tech" / "xschem")
 TOP_BLOCKS = ["kt_core", "kt_buffer"]
-BLOCKS = ["kt_pair", "kt_varactor", "kt_band", "kt_tail", "kt_core", "kt_buffer"]
+BLOCKS = ["kt_pair", "kt_varactor", "kt_band", "kt_tail", "kt_fixed", "kt_core", "kt_buffer"]
 PORT_SYMBOLS = ("devices/ipin.sym", "devices/opin.sym", "devices/iopin.sym")
 
 

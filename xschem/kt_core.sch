@@ -5,18 +5,17 @@ V {}
 S {}
 E {}
 T {VCO core} 0 -640 0 0 0.5 0.5 {}
-T {1.63 pF fixed per node,
-centres the bands} 30 -490 0 0 0.25 0.25 {}
 T {estimate of the core
 wiring of TP} 210 -490 0 0 0.25 0.25 {}
-T {matches CFA} 330 -140 0 0 0.25 0.25 {}
 T {estimate of the core
 wiring of TN} 470 -140 0 0 0.25 0.25 {}
 T {153 ohm, drain peak 1.95 V at
 res low, 85 C, high band} 970 280 0 1 0.25 0.25 {}
-N 0 -400 80 -400 {lab=TP}
-N 80 -400 220 -400 {lab=TP}
-N 220 -400 720 -400 {lab=TP}
+N 0 -400 220 -400 {lab=TP}
+N 220 -400 460 -400 {lab=TP}
+N 460 -400 720 -400 {lab=TP}
+N 460 -400 460 240 {lab=TP}
+N 460 240 520 240 {lab=TP}
 N 720 -400 1120 -400 {lab=TP}
 N 1120 -400 1560 -400 {lab=TP}
 N 720 -400 720 -80 {lab=TP}
@@ -25,8 +24,10 @@ N 1120 -400 1120 -80 {lab=TP}
 N 1120 -80 1220 -80 {lab=TP}
 N 1560 -400 1560 -120 {lab=TP}
 N 1560 -120 1720 -120 {lab=TP}
-N 300 -260 380 -260 {lab=TN}
-N 380 -260 520 -260 {lab=TN}
+N 300 -260 420 -260 {lab=TN}
+N 420 -260 520 -260 {lab=TN}
+N 420 -260 420 280 {lab=TN}
+N 420 280 520 280 {lab=TN}
 N 520 -260 680 -260 {lab=TN}
 N 680 -260 1080 -260 {lab=TN}
 N 1080 -260 1520 -260 {lab=TN}
@@ -82,27 +83,14 @@ C {kt_pair.sym} 1800 0 0 0 {name=XPAIR}
 C {kt_varactor.sym} 900 0 0 0 {name=XVAR}
 C {kt_band.sym} 1300 0 0 0 {name=XBAND}
 C {kt_tail.sym} 1500 400 0 0 {name=XTAIL}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -370 0 0 {name=CFA
-model=cap_mim_m3_1
-W=28.4
-L=28.4
-MF=1
-spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 380 -230 0 0 {name=CFB
-model=cap_mim_m3_1
-W=28.4
-L=28.4
-MF=1
-spiceprefix=X}
+C {kt_fixed.sym} 600 300 0 0 {name=XFIX}
 C {devices/capa.sym} 220 -370 0 0 {name=CWP
 m=1
 value=50f}
 C {devices/capa.sym} 520 -230 0 0 {name=CWN
 m=1
 value=50f}
-C {devices/lab_pin.sym} 80 -340 3 0 {name=l1 lab=VSS}
 C {devices/lab_pin.sym} 220 -340 3 0 {name=l2 lab=VSS}
-C {devices/lab_pin.sym} 380 -200 3 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 520 -200 3 0 {name=l4 lab=VSS}
 C {devices/lab_pin.sym} 1000 260 3 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l6 lab=VSS}
@@ -115,3 +103,5 @@ C {devices/lab_pin.sym} 1400 340 0 0 {name=l12 lab=VSS}
 C {devices/lab_wire.sym} 1380 200 0 0 {name=l13 lab=CS}
 C {devices/lab_wire.sym} 1640 360 0 0 {name=l14 lab=VG}
 C {devices/lab_wire.sym} 1670 440 0 0 {name=l15 lab=ENB}
+C {devices/lab_pin.sym} 520 320 0 0 {name=l16 lab=VDD}
+C {devices/lab_pin.sym} 520 360 0 0 {name=l17 lab=VSS}

@@ -37,8 +37,8 @@ let m1_id_ma = @m.xdut.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8[id] * 1e3
 print m1_gm_ms m1_gds_ms m2_gm_ms m2_gds_ms m1_id_ma
 
 * tail and cascode headroom
-let mt_margin_v = @m.xdut.xcore.xtail.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xtail.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-let mc_margin_v = @m.xdut.xcore.xtail.xmc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xtail.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+let mt_margin_v = @m.xdut.xcore.xtail.xmt1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xtail.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+let mc_margin_v = @m.xdut.xcore.xtail.xmc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xtail.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
 print mt_margin_v mc_margin_v
 
 * on device's drain-source voltage at the tank's trough, kicked from the operating point above
