@@ -13,8 +13,8 @@ T {matches CXA} 1500 60 0 1 0.25 0.25 {}
 T {held in strong inversion
 over the whole swing by BF} 460 260 0 0 0.25 0.25 {}
 T {matches MFA} 1060 260 0 1 0.25 0.25 {}
-T {100 kohm keeps the two
-gates apart at RF} 340 430 0 0 0.25 0.25 {}
+T {2 kohm, so the gate does not
+follow CT at 1 MHz} 340 430 0 0 0.25 0.25 {}
 T {matches RGA} 1180 430 0 1 0.25 0.25 {}
 T {BF at 0.78 of VDD, so the gate stays
 below 1.98 V at the highest supply
@@ -105,13 +105,13 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 240 450 0 0 {name=RGA
 W=0.35
-L=108
+L=2.2
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1280 450 0 1 {name=RGB
 W=0.35
-L=108
+L=2.2
 model=res_high_po
 spiceprefix=X
 mult=1}
