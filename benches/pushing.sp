@@ -31,7 +31,9 @@ set num_threads=1
 save xdut.tp xdut.tn
 
 * measure 120 periods at each supply once VG and VREF have settled from EN
+* Reset before each alter, because an operating point taken after a transient can converge to a false state with CT above VDD.
 foreach supply 1.62 1.80 1.98
+  reset
   alter vsup dc = $supply
   tran 4p 410n 0 4p
   let d = xdut.tp - xdut.tn
