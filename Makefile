@@ -8,7 +8,7 @@ LAYOUTS := layout/kt_pair.tcl layout/kt_band.tcl layout/kt_varactor.tcl
 SIM := build/signoff/kobold_tank.sim
 RECORDS := doc/records
 
-.PHONY: all kit netlist layout osc test pytest signoff records noise-sweep clean $(RECORDS)/noise.txt $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt
+.PHONY: all kit netlist layout osc test pytest signoff records noise-sweep crossings clean $(RECORDS)/noise.txt $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt $(RECORDS)/crossings_loopgain.txt $(RECORDS)/crossings_tail.txt $(RECORDS)/crossings_osc.txt
 
 all: osc
 
@@ -45,7 +45,7 @@ signoff: netlist
 	done
 
 # Records outside CI; each writes doc/records/NAME.txt with the command that made it
-records: noise-sweep $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt
+records: noise-sweep $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt crossings
 
 noise-sweep: $(RECORDS)/noise.txt
 
@@ -56,13 +56,27 @@ $(RECORDS)/enable.txt: netlist
 	scripts/record.sh rec_enable tt $@
 
 $(RECORDS)/powerup.txt: netlist
-	scripts/record.sh rec_powerup tt,ss_cold,ff_hot $@
+	scripts/record.sh rec_powerup tt,ss_cold,ff_hot $@ "--at vdd=1.98"
 
 $(RECORDS)/supply_step.txt: netlist
 	scripts/record.sh rec_supply_step tt $@
 
 $(RECORDS)/crossing.txt: netlist
 	scripts/record.sh rec_crossing tt,ss_cold,ff_hot $@
+
+# Shortest benches at the crossings of the specification's ranges
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rcl_lv,ss_rcl_hv,ff_rch_lv,ff_rch_hv
+
+crossings: $(RECORDS)/crossings_loopgain.txt $(RECORDS)/crossings_tail.txt $(RECORDS)/crossings_osc.txt
+
+$(RECORDS)/crossings_loopgain.txt: netlist
+	RECORD_CONFIG=signoff/kt_crossings.toml scripts/record.sh loopgain $(CROSSINGS) $@
+
+$(RECORDS)/crossings_tail.txt: netlist
+	RECORD_CONFIG=signoff/kt_crossings.toml scripts/record.sh tail $(CROSSINGS) $@
+
+$(RECORDS)/crossings_osc.txt: netlist
+	RECORD_CONFIG=signoff/kt_crossings.toml scripts/record.sh osc $(CROSSINGS) $@
 
 clean:
 	rm -rf build

@@ -5,15 +5,16 @@ set -euo pipefail
 bench=$1
 corners=$2
 out=$3
-config=signoff/kobold_tank.toml
-command="signoff sim $config $bench --corner $corners --samples 0"
+extra=${4:-}
+config=${RECORD_CONFIG:-signoff/kobold_tank.toml}
+command="signoff sim $config $bench --corner $corners --samples 0 $extra"
 
 # Run the bench and keep its figures and log lines, failures too
 echo "record: $command"
 log=$(mktemp)
 status=0
 $command > "$log" 2>&1 || status=$?
-folder=build/signoff/kobold_tank.sim.$bench/spec/$bench
+folder=build/signoff/$(basename "$config" .toml).sim.$bench/spec/$bench
 {
     echo "Command: $command"
     echo "Exit status: $status"
