@@ -21,8 +21,8 @@ T {matches MC1} 1360 620 0 0 0.25 0.25 {}
 T {band slice, 16 units} 1800 960 0 0 0.25 0.25 {}
 T {cascode of the slice,
 a quarter of MC} 1800 590 0 1 0.25 0.25 {}
-T {slice switch, on
-in the low band} 1740 470 0 0 0.25 0.25 {}
+T {slice switch, on in the low band;
+wide, so MCS keeps its V_DS at ss, 85 C, 1.62 V} 1740 470 0 0 0.25 0.25 {}
 T {gate divider, 60 mV
 below the pin} 2090 400 0 0 0.25 0.25 {}
 T {lower leg of the
@@ -45,8 +45,8 @@ T {400 uA, charges the pair's
 gates within 50 ns of EN} 3440 140 0 0 0.25 0.25 {}
 T {the pair's current density,
 so VG tracks its VGS} 3440 300 0 0 0.25 0.25 {}
-T {1.0 kohm, puts CS
-near 0.4 V} 3440 580 0 0 0.25 0.25 {}
+T {1.15 kohm, puts CS near 0.42 V,
+which the tail and cascode share} 3440 580 0 0 0.25 0.25 {}
 T {turns the pair off
 while EN is low} 3680 470 0 0 0.25 0.25 {}
 T {100 uA into the
@@ -324,16 +324,16 @@ sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=MCB
-W=2
+W=2.3
 L=0.25
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=0.667
+pd=5.18
+as=0.667
+ps=5.18
+nrd=0.126087
+nrs=0.126087
 sa=0
 sb=0
 sd=0
@@ -570,16 +570,16 @@ sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 560 0 1 {name=MSW
-W=40
+W=120
 L=0.15
-nf=8
+nf=24
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725
-nrs=0.00725
+ad=17.4
+pd=126.96
+as=18.85
+ps=137.54
+nrd=0.00241667
+nrs=0.00241667
 sa=0
 sb=0
 sd=0
@@ -669,7 +669,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 3420 500 0 0 {name=RREP
 W=1.41
-L=3.13
+L=3.6
 model=res_high_po
 spiceprefix=X
 mult=1}
