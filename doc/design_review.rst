@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was built, by reviewers who had only th
 specification and the plan, and again by a second reader over the revised plan (R1 to
 R16). Four further cases were found by reading the revised plan (C1 to C4). The first
 circuit departs from the plan where building it showed a fault, and that revision was
-reviewed the same way, by hand calculation only (V1 to V6). Each finding is listed with
+reviewed the same way, by hand calculation only (V1 to V6). The first circuit's runs were then
+read again (K1 to K8), and the revision that answered them was reviewed by a reader with
+no part in it (T1 to T6). Each finding is listed with
 its failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. Figures come from the schematic netlists at the run named; nothing here
 is from an extracted layout yet.
@@ -239,3 +241,142 @@ Review of the first circuit
        ss_cold and ff_hot, so the tail device sits at the edge of saturation at ff_hot.
        This stays open as a minor item for the corners.
      - ``doc/records/crossing.txt`` (tt, ss_cold and ff_hot).
+
+Review of the first circuit's runs
+----------------------------------
+
+The first circuit's netlists, benches and clean-clone CI run were read again, and a
+few short runs were made on the schematic: the osc and loopgain benches at corners
+outside the specification's three, a 1 MHz current injected at CS during oscillation,
+and the tail bench's .noise with every contribution printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - The tail current carries 430 pA/rtHz at 1 MHz (tt, band 1), mostly MR's flicker
+       noise mirrored 45 times, and the carrier moves by 5 to 14 MHz/mA at 1 MHz, so the
+       tail's FM term is -108 to -115 dBc/Hz, above the -114 dBc/Hz of the whole phase
+       noise.
+     - blocks
+     - The mirror is rebuilt from one long unit (95 um, L = 7.5 um), the filter's
+       capacitance is the mirror's gates (about 300 pF), and the cascode bias is filtered
+       (93 kohm, 20 pF). The tail noise falls to 78 to 107 pA/rtHz. The FM term still
+       misses the project's budget of -124 dBc/Hz at tt and in band 1 at ss_cold (best
+       -120.07 dBc/Hz there) and stays pending; see the note on the tail's noise.
+     - fm bench and its project row fm_tail_dbc; tail bench.
+   * - K2
+     - The MIM-heavy tank spreads by -3.5 % and +3.7 %, so function_corners and f_low_ghz
+       cannot both be met.
+     - blocks
+     - The fixed MIM is replaced by kt_fixed, a MIM in series with an nfet MOS capacitor
+       held in strong inversion from 0.78 VDD, most of whose capacitance is gate oxide.
+     - function_corners, f_low_ghz and f_high_ghz rows; the crossing configuration's
+       edge rows.
+   * - K3
+     - The loop gain is lowest hot, not at ss_cold: 1.89 at ff_hot and 1.70 at ff,
+       85 C, 1.62 V in band 0 at VTUNE 0.2 V.
+     - margin
+     - None within the plan: the loop gain is set by the band 0 tail current, which
+       pushing and the 1.98 V rule bound. The specification's 2 holds at ss_cold (2.28).
+       The crossings carry a project row of 1.5, and start-up is timed by the osc bench.
+     - loop_gain row; crossing_loop_gain row of ``signoff/kt_crossings.toml``.
+   * - K4
+     - Pushing is 29.1 MHz/V at ff_hot against 30.
+     - margin
+     - The mechanism is the centre tap, which follows VDD and moves the pair's junctions
+       and, at 1.62 V, its triode region at the trough. The tail current was kept at the
+       first circuit's 3.1 and 3.9 mA (a 4.4 mA variant pushed by 53 MHz/V), and
+       kt_fixed's bias from VDD offsets part of the rest.
+     - pushing row.
+   * - K5
+     - The schematics were label grids typed out from one table.
+     - minor
+     - Every leaf block is drawn in xschem with wires, the writer is retired, and the new
+       netlists were compared device for device with the old ones.
+     - ``tests/test_schematics.py``; the comparison in the note on the drawn schematics;
+       LVS of each drawn block.
+   * - K6
+     - The power-up record ran at 1.80 V at tt and 1.62 V at ss_cold, not at 1.98 V.
+     - minor
+     - The record now runs at 1.98 V at every corner.
+     - ``doc/records/powerup.txt``.
+   * - K7
+     - The static df_di from two settled runs misleads (-2.2 MHz/mA at ss_cold against 9.1
+       at 1 MHz).
+     - margin
+     - The tuning bench's static figure is removed, and the fm bench's figure at 1 MHz is
+       quoted in its place.
+     - fm bench.
+   * - K8
+     - F from .noise leaves out the tail's upconverted noise.
+     - minor
+     - The noise bench prints both F and the tail's term, and the README gives both.
+     - noise bench; ``doc/records/noise.txt``.
+
+Review of the tail and tank revision
+------------------------------------
+
+The revision of the tail (K1) and of the fixed capacitance (K2) was reviewed by a reader
+who had no part in it, given the specification, the plan and the revision with its
+netlists. The reader made scratch runs on the schematic at the three corners and at the
+four crossings of supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The tail and noise benches and the crossing record probed devices that the
+       revision split (xmt, xmts, xmc), so filter_corner_khz would not be measured.
+     - blocks
+     - The benches sum the transconductance of every tail device and the record probes
+       XMT1 and XMC1. The noise bench sorts kt_fixed's devices as tank.
+     - tail and noise benches in CI; ``tests/test_noise_bench.py``.
+   * - T2
+     - The FM sensitivity rose to 12.2 MHz/mA at tt in band 0, partly because the gates
+       of kt_fixed's MOS capacitors followed CT through their coupling MIM above a
+       0.2 MHz pole, and their capacitance moves by 8 to 14 %/V at ss_cold.
+     - margin
+     - The gate resistors are 2 kohm, which puts that pole near 10 MHz. The FM row stays
+       pending (K1).
+     - fm bench.
+   * - T3
+     - At ss, 85 C, 1.62 V with res and cap low the cascode left saturation at the DC
+       point (MC -0.018 V, MCS -0.046 V in band 1).
+     - margin
+     - The VG replica's resistor is 1.15 kohm (CS about 20 mV higher), MCB is 2.3 um and
+       the slice switch 120 um. The margins over V_DSsat at the DC point are then at
+       least 0.043 V for MT, 0.025 V for MC and 0.009 V for MCS over the three corners and
+       six crossings, in a scratch operating-point sweep.
+     - ``doc/records/crossing.txt`` and the crossing configuration's rows.
+   * - T4
+     - The filter's corner is mostly the reference diode's 1/gm against the mirror's
+       gates: with RF shorted it is still 396 to 443 kHz.
+     - minor
+     - None. The plan counts the diode's 1/gm and the tail gate as part of the filter,
+       and RF is the filter's explicit resistor.
+     - filter_corner_khz row.
+   * - T5
+     - The tail's term of F rose from 3.5 to 4.15 at tt, because the tail's
+       transconductance rose.
+     - minor
+     - None. Both terms are printed, and the model will carry the tail's term.
+     - noise bench.
+   * - T6
+     - With about 430 pF on NB and the 80 kHz cascode-bias filter, IREF needs about
+       10 us before EN may rise.
+     - minor
+     - The power-up record is rerun, and the README gives the time.
+     - ``doc/records/powerup.txt``.
