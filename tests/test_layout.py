@@ -44,6 +44,14 @@ def test_make_layout_draws_the_blocks():
     assert used["RBA"] == used["RBB"]
     assert len({used[row] for row in rows}) == 1
 
+    log("checking the instances of kt_fixed")
+    used = placed("kt_fixed")
+    rows = [f"MF{side}{row}" for side in "AB" for row in range(2)]
+    assert sorted(used) == sorted(["CXA", "CXB", "MBF", "RB", "RGA", "RGB", "RT", *rows])
+    assert used["CXA"] == used["CXB"]
+    assert used["RGA"] == used["RGB"]
+    assert len({used[row] for row in rows}) == 1
+
 
 def test_unknown_layer_fails():
     log("a script that paints an unknown layer must fail the build")

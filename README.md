@@ -2,7 +2,7 @@
 
 KOBOLD-TANK is a fully differential 2.4 GHz LC VCO hard macro on SKY130 for the frequency synthesizer of a wireless microcontroller. A cross-coupled nfet_01v8 pair is driven from the opposite tank nodes through a cap_mim_m3_1 divider of ratio n, which is chosen to minimise the active circuit's noise factor while keeping a start-up loop gain of at least two at the slow, cold corner. The tank is a 2 nH differential inductor (a lumped model with Q = 10 at 2.44 GHz, outside the drawn core), a pair of AC-coupled pfet_01v8 varactors on VTUNE and a one-bit MIM bank on BAND. A cascode nfet mirror with an RC filter sets the tail current from IREF, and a pseudo-differential common-source buffer drives the 100 fF input of the synthesizer's divider.
 
-This is the first circuit at transistor level. It oscillates in both bands at typical, and every row of the specification has its bench. Only the pair, the band bank and the varactors of the core are drawn so far (see Layout), and every figure below comes from the schematic netlists. Corners, the rest of the layout, the model and the datasheet come next, and what is not met or not built stands in `signoff/pending`.
+This is the first circuit at transistor level. It oscillates in both bands at typical, and every row of the specification has its bench. Only the pair, the band bank, the varactors and the fixed capacitance of the core are drawn so far (see Layout), and every figure below comes from the schematic netlists. Corners, the rest of the layout, the model and the datasheet come next, and what is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -126,7 +126,7 @@ The pair's noise dominates, and for an ideal pair it grows as γn, so F rises wi
 
 ## Layout
 
-Each block of the core is drawn by a short Magic Tcl script, `layout/BLOCK.tcl`, which calls the kit's device generators with the sizes typed in it and paints its own wires and vias. The few drawing procs that the scripts share are in `layout/common.tcl`. `make layout` runs every script with Magic in batch and writes `build/layout/BLOCK.mag`, with the generated device cells beside it. The build stops when Magic reports an error on its error stream or a script writes no cell. So far kt_pair, kt_band and kt_varactor are drawn. kt_core will place one subcell per block.
+Each block of the core is drawn by a short Magic Tcl script, `layout/BLOCK.tcl`, which calls the kit's device generators with the sizes typed in it and paints its own wires and vias. The few drawing procs that the scripts share are in `layout/common.tcl`. `make layout` runs every script with Magic in batch and writes `build/layout/BLOCK.mag`, with the generated device cells beside it. The build stops when Magic reports an error on its error stream or a script writes no cell. So far kt_pair, kt_band, kt_varactor and kt_fixed are drawn. kt_core will place one subcell per block.
 
 ### kt_pair
 
@@ -241,6 +241,48 @@ The extracted capacitance of the two sides is equal. The gate net sees less capa
 | gate net and VTUNE (GA, GB) | 197.3 | 197.3 |
 | gate net and VSS | 62.1 | 62.1 |
 | plates of Cc (TP to GA, TN to GB) | 302.9 | 302.9 |
+
+### kt_fixed
+
+kt_fixed is 138.0 µm wide and 71.6 µm tall, from (−69.0, −9.0) to (69.0, 62.6) µm about a point on the axis level with the gate bars between the two rows of each array. The tap implant of its ring reaches 0.125 µm beyond every edge.
+
+CXA and CXB fill the upper part of the block, and TP and TN rise from their top plates to the top edge. Under each CX its MOS capacitor is drawn as two rows of 47 gates of 5 µm at L = 0.5 µm (MFA0 and MFA1, MFB0 and MFB1), and the generator contacts every gate at both ends. The gate pads are joined by bars on metal1, metal2 and metal3, one below, one between and one above the rows, and a metal3 sheet over both rows joins the bars and runs straight up into the bottom plate of CX. Every source and drain stripe has a via to a metal2 band on VSS over its row. The bands run across the whole block and end on the ring at both sides, and over the axis they widen into a plate that reaches down to the ring and up over MBF, because the tank current of one side returns through the other side's array. Side A on the left is the mirror image of side B on the right.
+
+The divider lies on the axis between the two arrays. RGA and RGB lie on their sides between the VSS bands, their BF ends are joined on metal1, and their other ends rise to the gate sheets on metal3. MBF sits above them, with its gate pads joined in a ring of metal1 on BF, and a p-tap strip on each side of it keeps its diffusion within 15 µm of a tap. RT and RB hang above MBF as snakes with both heads at the bottom, where they meet on BF. The VSS end of RB drops to the plate on metal2, and the VDD end of RT goes down to the bottom edge on metal3. A p-tap ring on VSS surrounds the block.
+
+RT is drawn as four segments of 24.69 µm and extracts at 94.99 µm. RB is drawn as eight segments of 42.4 µm and extracts at 335.95 µm.
+
+| Port | Layer | Place (µm) |
+|---|---|---|
+| TP | metal4 | top edge, x from −65 to −15 |
+| TN | metal4 | top edge, x from 15 to 65 |
+| VDD | metal3 | bottom edge, x from −4.595 to −3.895 |
+| VSS | metal1 | ring around the block, labelled at its lower left corner |
+
+These checks were run outside the sign-off in the same way as for kt_pair. The LVS schematic is the kt_fixed netlist without CPXA and CPXB, the estimates of the bottom plates of CX. Three altered copies of that schematic (RB at 320 µm, the gate of MFB on GFA, CXA 0.9 µm narrower) each failed the comparison. Magic warns that each of the 192 gates misses a terminal, because its source and drain are one net, and it joins both to VSS as the schematic does.
+
+| Check | Result |
+|---|---|
+| Magic DRC, full rules (`drc(full)`) | 0 errors |
+| KLayout DRC, the kit's deck with front end, back end and off-grid rules, one thread | 0 errors |
+| LVS against the schematic | match (nine devices after parallel merging, seven nets) |
+| Density rules | not run, they apply to a finished tile |
+
+The extracted capacitance of the two sides is equal. The gate net sees 176.6 fF to VSS, less than the 279.8 fF of CPXA and CPXB. Magic also puts 244.6 fF between the plates of each CX, from metal4 over metal3, which the extracted netlist adds to CX.
+
+| Between | Side A (fF) | Side B (fF) |
+|---|---|---|
+| plates of CX (TP to GFA, TN to GFB) | 244.6 | 244.6 |
+| gate net and VSS (GFA, GFB) | 176.6 | 176.6 |
+| tank node and VSS | 5.9 | 5.9 |
+| gate net and BF | 0.06 | 0.06 |
+
+The differential admittance between TP and TN was compared at 2.44 GHz and tt, with VDD at 1.8 V and the tank nodes at 0.9 V, in a scratch .ac deck that is not kept in the project. Magic extracts capacitance only, so the Q of the extracted netlist leaves out the resistance of the wiring.
+
+| Netlist | Capacitance (fF) | Q |
+|---|---|---|
+| schematic, with CPXA and CPXB | 803.5 | 108 |
+| extracted | 788.6 | 119 |
 
 ## Using the project
 
