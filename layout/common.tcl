@@ -75,6 +75,25 @@ proc tap_ring {x1 y1 x2 y2 width {tap psd} {contact psc}} {
     }
 }
 
+# Stack vias from metal1 up to the named metal at (x, y)
+proc via_stack {x y top} {
+    set levels {metal1 via1 metal2 via2 metal3 via3 metal4}
+    set last [lsearch -exact $levels $top]
+    for {set i 0} {$i <= $last} {incr i} {
+        set layer [lindex $levels $i]
+        set half [expr {[string match via* $layer] ? 0.25 : 0.35}]
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Contact a snake resistor's head from locali to metal1
+# The generator leaves the heads of a 0.35 um snake without metal, so the
+# cut and the metal1 strip of its straight resistor are painted here.
+proc head_contact {x y1} {
+    rect mcon [expr {$x - 0.095}] [expr {$y1 + 0.085}] [expr {$x + 0.095}] [expr {$y1 + 2.07}]
+    rect metal1 [expr {$x - 0.125}] [expr {$y1 + 0.025}] [expr {$x + 0.125}] [expr {$y1 + 2.13}]
+}
+
 # Label a port on metal
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2

@@ -44,6 +44,17 @@ def test_make_layout_draws_the_blocks():
     assert used["RBA"] == used["RBB"]
     assert len({used[row] for row in rows}) == 1
 
+    log("checking the instances of kt_tail")
+    used = placed("kt_tail")
+    units = [name for name in used if name.startswith(("MR_", "MN_", "MT_", "MS_", "MD_"))]
+    others = sorted(set(used) - set(units))
+    assert others == sorted(["MC1", "MC2", "MCS", "MSW", "MCV1", "MCV2", "MCB", "MBB", "MREP", "MPD", "MIN",
+                             "MP1", "MP2", "MP3", "MP4", "MIP", "RVC", "RREP", "RF", "RE1", "RE2", "RT1",
+                             "RT2", "CE", "CT1"])
+    assert len({used[name] for name in units}) == 1
+    roles = {role: sum(name.startswith(role + "_") for name in units) for role in ("MR", "MN", "MT", "MS", "MD")}
+    assert roles == {"MR": 5, "MN": 10, "MT": 160, "MS": 40, "MD": 82}
+
 
 def test_unknown_layer_fails():
     log("a script that paints an unknown layer must fail the build")

@@ -126,7 +126,7 @@ The pair's noise dominates, and for an ideal pair it grows as γn, so F rises wi
 
 ## Layout
 
-Each block of the core is drawn by a short Magic Tcl script, `layout/BLOCK.tcl`, which calls the kit's device generators with the sizes typed in it and paints its own wires and vias. The few drawing procs that the scripts share are in `layout/common.tcl`. `make layout` runs every script with Magic in batch and writes `build/layout/BLOCK.mag`, with the generated device cells beside it. The build stops when Magic reports an error on its error stream or a script writes no cell. So far kt_pair, kt_band and kt_varactor are drawn. kt_core will place one subcell per block.
+Each block of the core is drawn by a short Magic Tcl script, `layout/BLOCK.tcl`, which calls the kit's device generators with the sizes typed in it and paints its own wires and vias. The few drawing procs that the scripts share are in `layout/common.tcl`. `make layout` runs every script with Magic in batch and writes `build/layout/BLOCK.mag`, with the generated device cells beside it. The build stops when Magic reports an error on its error stream or a script writes no cell. So far kt_pair, kt_band, kt_varactor and kt_tail are drawn. kt_core will place one subcell per block.
 
 ### kt_pair
 
@@ -241,6 +241,52 @@ The extracted capacitance of the two sides is equal. The gate net sees less capa
 | gate net and VTUNE (GA, GB) | 197.3 | 197.3 |
 | gate net and VSS | 62.1 | 62.1 |
 | plates of Cc (TP to GA, TN to GB) | 302.9 | 302.9 |
+
+### kt_tail
+
+kt_tail is 298.65 µm wide and 453.50 µm tall, from (−149.325, −218.5) to (149.325, 235.0) µm about the centre of the mirror array. The tap implant of its ring reaches 0.125 µm beyond every edge.
+
+The long-channel mirror is an array of 297 identical units of 38 µm (four fingers of 9.5 µm, L = 7.5 µm), 9 columns by 33 rows at a pitch of 33.0 by 11.4 µm, all in the same orientation. The inner 7 by 31 units carry MR (5 units), MN2 (10), MT (160) and MTS (40) after a map in the script that is symmetric about both axes, so every device has its centroid at the origin. MR sits at the centre, MN2 around it, and MTS is spread over the whole array. Two spare units at the ends of the middle column and a ring of units around the array are dummies with gate, source and drain on VSS. Each unit takes its sources to a metal2 band over its lower half, which runs across the whole row into the ring, and its drains to a metal2 band over its upper half. A rail above each unit joins its gates, and the rails of neighbouring units on NB are bridged, so NB forms a grid with its metal3 tracks. MR is a diode, so its rail is merged with its drain band. Over every column, metal3 tracks for X, XS, PD, NB and IREF pick up the drains and rails of the units below them, and wide VSS tracks between the columns strap the source bands. The drain tracks end in metal2 buses for PD, XS and X above the array, and the NB and IREF tracks in buses below it. A p-tap row runs under every row of units, because Magic's latch-up rule wants every n-diffusion within 15 µm of a tap.
+
+Above the array, MC1, MCS and MC2 share one row. Their sources take the lower band and their drains the upper band. MC1 and MC2 run down on metal2 into the X bus and MCS on a metal3 stub into the XS bus. MSW sits above MCS, with its sources (YS) dropping on metal2 to the drain band of MCS. CS is a metal4 plate over the drains of MC1, MC2 and MSW, which leaves the top edge 10 µm wide. The cascode gates are railed above and below and joined at both ends of the row to VCF risers, which climb to the gate rail of MCV. MCV spans the top of the block as two devices of ten fingers, and all its stripes are on one metal2 plate that is tied to the ring. RVC, the bias nfets and the pfet mirror in its n-well with a VDD ring sit right of the cascodes, above a second tap row. VG and ENB run on metal3 over MCV to the top edge, and NBIAS and VDD leave at the right edge. The region left of the cascodes is empty.
+
+Below the array, RF joins the middle NB track to the middle IREF track, which leaves at the bottom edge as IREF. The EN divider (RE1, RE2, CE) sits right of RF and the BAND divider (RT1, RT2, CT1) is its mirror image on the left. The top plates of CE and CT1 rise on metal4 over the dummy columns, ENG to the inverter and BGT to the gate of MSW. ENG reaches the inverter's gates through a short metal5 jumper (x from 129 to 131 µm, y from 203 to 211 µm), because the metal4 line and the top plate of CE would otherwise exceed the metal4 antenna ratio of those small gates. This jumper is the block's only metal5.
+
+Magic extracts a snake resistor a few microns away from nx times l, so RVC is drawn as five segments of 20.73 µm and extracts at 100.01 µm, and RE2 and RT2 have 35 segments of 20 µm and extract at 700.26 µm. MREP has twelve fingers of 4.43 µm (53.16 µm against 53.2 µm), because 53.2/12 µm is off the 5 nm grid.
+
+| Port | Layer | Place (µm) |
+|---|---|---|
+| CS | metal4 | top edge, x from −5 to 5 |
+| VG | metal3 | top edge, x from 12 to 13 |
+| ENB | metal3 | top edge, x from 16 to 17 |
+| NBIAS | metal3 | right edge, y from 207.6 to 208.4 |
+| VDD | metal3 | right edge, y from 214.3 to 215.7, on the n-tap ring of the pfets |
+| IREF | metal3 | bottom edge, x from 11.1 to 13.7 |
+| EN | metal2 | bottom edge, x from 69.7 to 70.3 |
+| BAND | metal2 | bottom edge, x from −70.3 to −69.7 |
+| VSS | metal1 | ring around the block, labelled at its lower left corner |
+
+The checks below were run on kt_tail outside the sign-off, in the same way as for kt_pair. LVS used `signoff extract` on a scratch configuration whose schematic is the kt_tail netlist with the L = 7.5 µm mirror (MT as eight devices of 760 µm, MTS as two), which this layout follows. Four altered copies of that schematic (XMTS2 at 700 µm, the gate of XMPD on EN, XRVC at 98 µm, XMR at L = 7.4 µm) each failed the comparison. The antenna check is Magic's `antennacheck` on a flattened copy of the block.
+
+| Check | Result |
+|---|---|
+| Magic DRC, full rules (`drc(full)`) | 0 errors |
+| KLayout DRC, the kit's deck with front end, back end and off-grid rules, one thread | 0 errors |
+| LVS against the schematic | match (36 devices after parallel merging, 19 nets) |
+| Magic antenna check | no violations |
+| Density rules | not run, they apply to a finished tile |
+
+The largest wiring capacitances in the extracted netlist are given below. They do not include the devices' own capacitance. Most of X's share comes from its tracks and drain bands, which lie beside the NB tracks and rails over the whole array.
+
+| Net | Total (fF) | Largest parts (fF) |
+|---|---|---|
+| NB | 10396 | 6529 to VSS, 2598 to X, 693 to XS |
+| X | 5597 | 2598 to NB, 1911 to VSS, 543 to XS, 224 to CS |
+| XS | 2249 | 693 to NB, 658 to VSS, 543 to X |
+| PD | 1290 | 407 to NB, 402 to VSS |
+| IREF | 730 | 421 to VSS, 167 to NB |
+| VCF | 382 | 291 to VSS |
+| CS | 308 | 224 to X, 34 to VCF, 29 to VSS |
 
 ## Using the project
 
