@@ -21,8 +21,8 @@ T {matches MC1} 1360 620 0 0 0.25 0.25 {}
 T {band slice, 16 units} 1800 960 0 0 0.25 0.25 {}
 T {cascode of the slice,
 a quarter of MC} 1800 590 0 1 0.25 0.25 {}
-T {slice switch, on in the low band;
-wide, so MCS keeps its V_DS at ss, 85 C, 1.62 V} 1740 470 0 0 0.25 0.25 {}
+T {slice switch, on
+in the low band} 1740 470 0 0 0.25 0.25 {}
 T {gate divider, 60 mV
 below the pin} 2090 400 0 0 0.25 0.25 {}
 T {lower leg of the
@@ -570,16 +570,16 @@ sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 560 0 1 {name=MSW
-W=120
+W=40
 L=0.15
-nf=24
+nf=8
 mult=1
-ad=17.4
-pd=126.96
-as=18.85
-ps=137.54
-nrd=0.00241667
-nrs=0.00241667
+ad=5.8
+pd=42.32
+as=7.25
+ps=52.9
+nrd=0.00725
+nrs=0.00725
 sa=0
 sb=0
 sd=0
