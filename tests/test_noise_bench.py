@@ -54,9 +54,9 @@ def test_split_counts_channel_once(tmp_path):
     log("pair channel, pair parasitic, tail and tank go to their own sums")
     dump(tmp_path / "noise_t0", 1e-22, 2e-24, 3e-23, 4e-23)
     s_pair, s_other, s_tank = split_densities(read_contributions(tmp_path / "noise_t0"))
-    assert s_pair == pytest.approx(2e-22, rel=1e-6)
-    assert s_other == pytest.approx(2 * 2e-24 + 3e-23, rel=1e-6)
-    assert s_tank == pytest.approx(4e-23 + 1e-24, rel=1e-6)
+    assert s_pair == pytest.approx(2e-22, rel=1e-6, abs=0)
+    assert s_other == pytest.approx(2 * 2e-24 + 3e-23, rel=1e-6, abs=0)
+    assert s_tank == pytest.approx(4e-23 + 1e-24, rel=1e-6, abs=0)
 
 
 def test_fixed_capacitance_counts_as_tank(tmp_path):

@@ -27,6 +27,12 @@ set num_threads=1
 tran 1n 300u 0 20n
 meas tran ct_final find xdut.ct at=299u
 meas tran ct_start find xdut.ct at=9u
+
+* time from IREF reaching 100 uA (11 us) until CT is within 1 % of its fall
+let ct_target = ct_final + 0.01 * (ct_start - ct_final)
+meas tran ct_settled when xdut.ct = $&ct_target fall=last
+let iref_to_ct_settled_us = (ct_settled - 11u) * 1e6
+print iref_to_ct_settled_us
 set filetype=binary
 write powerup.raw
 .endc

@@ -13,10 +13,11 @@ This is the first circuit at transistor level. It oscillates in both bands at ty
         TP                                                      TN
         ├── kt_varactor: Cc 6.96 pF ─ pfet (S, D, n-well on VTUNE) ─ Cc ┤  gates on VREF through 1 kΩ
         ├── kt_band:     C_b 0.50 pF ─ nfet switch on BAND ─ C_b ───────┤  off bias from CT
+        ├── kt_fixed:    CX 5.6 pF ─ nfet MOS capacitor (gate at 0.78 VDD) per node, 1.43 pF in series
         ├── kt_pair:     M1, M2 300 µm; C1 1.46 pF to the opposite gate, C2 to VSS; R_g 5 kΩ from VG
         │                keeper nfet from CT to CS, on while EN is low
-        │   kt_tail:     IREF mirror, 7 kΩ / 50 pF filter, cascode, BAND slice, EN inverter; gives VG, NBIAS, ENB
-        ├── fixed MIM 1.63 pF per node to VSS (in kt_core)
+        │   kt_tail:     long-channel IREF mirror (L 7.5 µm), RC filter in its gates, filtered cascode bias,
+        │                cascode, BAND slice, EN inverter; gives VG, NBIAS, ENB
         └── kt_buffer:   input MIM divider, CS nfet pair on NBIAS, poly loads ── OUTP / OUTN (100 fF each)
 ```
 
@@ -92,7 +93,7 @@ The 2.36 to 2.50 GHz coverage and the 2.2 to 2.7 GHz function rows pull the low 
 | IREF | bias input | 100 µA into the pin, 0 powers the macro down | current source from VDD, 1 MΩ in parallel |
 | OUTP, OUTN | outputs | differential swing at least 300 mV peak | 100 fF MIM each to VSS |
 
-EN is a fast enable, not a power-down. While EN is low, ENB pulls VG to VSS so the pair is off and its loop gain is zero, and a keeper nfet from CT to the pair's common source carries the tail current, so CT stays where it runs. Removing IREF powers the macro down. The tail settles through its filter (a time constant of about 0.4 µs), so EN must rise only after IREF has been applied for a few microseconds.
+EN is a fast enable, not a power-down. While EN is low, ENB pulls VG to VSS so the pair is off and its loop gain is zero, and a keeper nfet from CT to the pair's common source carries the tail current, so CT stays where it runs. Removing IREF powers the macro down. The tail settles through its filter and the cascode bias through its own (a time constant of about 2 µs), so EN must rise only after IREF has been applied for at least 10 µs (see the power-up record).
 
 ## Blocks
 
@@ -101,10 +102,11 @@ Each leaf block is an xschem schematic in `xschem/`, drawn with wires in the usu
 | Block | Contents |
 |---|---|
 | kt_pair | M1, M2, divider C1 and C2 per side, gate bias R_g, keeper from CT to the common source |
-| kt_tail | reference diode, RC filter, tail and cascode, band slice with its switch, cascode and VG replicas fed from a pfet mirror, EN divider and inverter |
+| kt_tail | long-channel mirror of one 95 µm unit (reference diode, tail, band slice, pfet-mirror feed), filter resistor, cascodes, cascode bias with its RC filter, band-slice switch, VG replica fed from a pfet mirror, EN divider and inverter |
 | kt_varactor | Cc per side, two pfet_01v8 varactors per side (L = 0.15 µm), R_b, VREF decoupling |
 | kt_band | C_b per side, nfet switch and pull-downs, gate divider from BAND, off-state bias to CT |
-| kt_core | the four blocks, RCM and the fixed MIM per node |
+| kt_fixed | fixed tank capacitance: per node a coupling MIM and an nfet MOS capacitor in strong inversion, gates biased at 0.78 VDD |
+| kt_core | the five blocks and RCM |
 | kt_buffer | input MIM divider, CS nfet pair biased from NBIAS, res_high_po loads |
 
 ## Divider ratio
@@ -163,7 +165,7 @@ Every bench is a plain ngspice deck in `benches/`, with its measurement code in 
 | loopgain | .ac with EN high, with IREF at zero and with EN low | loop_gain, modes, loop_gain_off | 12 | about 1 s |
 | tail | .ac from IREF to the tail current, .noise at CT | filter_corner_khz, gm_tail_ms | 3 | about 1 s |
 | noise | .ac and .noise over n | f_db | 1 | about 2 s |
-| fm | .ac and .noise at CT with EN high, then a 2.5 µs transient from EN (4 ps step, seeded noise across the tank) with a 45 µA, 1 MHz sine from CS to VSS from 300 ns | tail_noise_pa, df_di_1mhz_mhz_per_ma, fm_tail_dbc, carrier_ghz, deviation_khz | none until its row is added | 105 to 120 s |
+| fm | .ac and .noise at CT with EN high, then a 2.5 µs transient from EN (4 ps step, seeded noise across the tank) with a 45 µA, 1 MHz sine from CS to VSS from 300 ns | tail_noise_pa, df_di_1mhz_mhz_per_ma, fm_tail_dbc, carrier_ghz, deviation_khz | 6 | 105 to 120 s |
 
 A whole `.ci/run` (tests, netlists, the sign-off with its planted fault) took 829 s on this machine's 8 cores, with one ngspice thread a run.
 
