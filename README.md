@@ -111,20 +111,22 @@ Each leaf block is an xschem schematic in `xschem/`, drawn with wires in the usu
 
 ## Divider ratio
 
-The divider ratio n is the noise-matching knob of the reference thesis (Monolithic RF LC voltage-controlled oscillator, §3.2, equations 3.5 to 3.12). The noise bench sweeps C2 at the DC operating point with EN high (band 0, VTUNE 0.9 V), measures n as the ratio of tank to gate swing at resonance, the start-up loop gain LG and the tank's loss resistance R by .ac, and the short-circuit noise current of the active circuit into the tank by .noise. F = 1 + R s_other/4kT + R s_pair/(4kT LG), where s_pair is the pair's channel noise and s_other the rest of the pair, the tail and RCM. The tail's own term, γ(4/9) g_m,tail R after Rael and Abidi (CICC 2000), is printed beside F and is 3.5 at tt. The table comes from `make noise-sweep` (record `doc/records/noise.txt`, schematic).
+The divider ratio n is the noise-matching knob of the reference thesis (Monolithic RF LC voltage-controlled oscillator, §3.2, equations 3.5 to 3.12). The noise bench sweeps C2 at the DC operating point with EN high (band 0, VTUNE 0.9 V), measures n as the ratio of tank to gate swing at resonance, the start-up loop gain LG and the tank's loss resistance R by .ac, and the short-circuit noise current of the active circuit into the tank by .noise. F = 1 + R s_other/4kT + R s_pair/(4kT LG), where s_pair is the pair's channel noise and s_other the rest of the pair, the tail and RCM. The tail's own term, γ(4/9) g_m,tail R after Rael and Abidi (CICC 2000), is printed beside F. The table comes from `make noise-sweep` on the revised circuit (record `doc/records/noise.txt`, schematic netlists).
 
 | n (tt) | F at tt | LG at tt | F at ss_cold | LG at ss_cold |
 |---|---|---|---|---|
-| 1.40 | 4.83 dB | 2.44 | 5.10 dB | 2.71 |
-| 1.49 (drawn) | 5.03 dB | 2.24 | 5.23 dB | 2.56 |
-| 1.60 | 5.25 dB | 2.05 | 5.52 dB | 2.28 |
-| 1.81 | 5.64 dB | 1.76 | 5.91 dB | 1.96 |
-| 2.02 | 6.02 dB | 1.53 | 6.28 dB | 1.71 |
-| 2.23 | 6.37 dB | 1.36 | 6.63 dB | 1.52 |
-| 2.55 | 6.86 dB | 1.15 | 7.12 dB | 1.29 |
-| 3.07 | 7.61 dB | 0.91 | 7.85 dB | 1.03 |
+| 1.40 | 4.85 dB | 2.38 | 5.09 dB | 2.66 |
+| 1.49 (drawn) | 5.05 dB | 2.18 | 5.22 dB | 2.52 |
+| 1.61 | 5.27 dB | 1.99 | 5.51 dB | 2.23 |
+| 1.82 | 5.67 dB | 1.70 | 5.91 dB | 1.91 |
+| 2.03 | 6.04 dB | 1.48 | 6.28 dB | 1.67 |
+| 2.24 | 6.40 dB | 1.31 | 6.63 dB | 1.48 |
+| 2.55 | 6.89 dB | 1.11 | 7.12 dB | 1.26 |
+| 3.08 | 7.65 dB | 0.88 | 7.86 dB | 1.00 |
 
-The pair's noise dominates, and for an ideal pair it grows as γn, so F rises with n over the whole range. The MOS pair's input noise current is small, so the thesis's optimum lies below n = 1.3, which the drawn C1 cannot reach (C2 would fall below 20 fF). n = 1.5 sits at the lower bound that the voltage plan sets: at ss_cold, 1.62 V, band 1 and VTUNE 1.6 V the on device keeps only 0.15 V of V_DS at the tank's trough (`doc/records/crossing.txt`), and a smaller n raises the gate swing and drives it further into triode for 0.2 dB of F. The upper bound, a loop gain of 2 at ss_cold, lies near n = 1.8 in band 0. The row for F (3 dB at tt) is a stretch row and is not met.
+At the drawn n the tail's term is 4.04 at tt and 4.62 at ss_cold, so F with the tail's upconverted noise counted is 8.6 dB at tt and 9.0 dB at ss_cold. The ss_cold column's n is that corner's own (1.46 drawn).
+
+The pair's noise dominates, and for an ideal pair it grows as γn, so F rises with n over the whole range. The MOS pair's input noise current is small, so the thesis's optimum lies below n = 1.3, which the drawn C1 cannot reach (C2 would fall below 20 fF). n = 1.5 sits at the lower bound that the voltage plan sets: at ss_cold, 1.62 V, band 1 and VTUNE 1.6 V the on device keeps only 0.13 V of V_DS at the tank's trough (`doc/records/crossing.txt`), and a smaller n raises the gate swing and drives it further into triode for 0.2 dB of F. The upper bound, a loop gain of 2 at ss_cold, lies near n = 1.75 in band 0. The row for F (3 dB at tt) is a stretch row and is not met.
 
 ## Layout
 
