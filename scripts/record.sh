@@ -18,7 +18,7 @@ folder=build/signoff/$(basename "$config" .toml).sim.$bench/spec/$bench
 {
     echo "Command: $command"
     echo "Exit status: $status"
-    echo "Source: schematic netlists (build/netlist), $(date -u +%Y-%m-%d)"
+    echo "Date: $(date -u +%Y-%m-%d); the netlists simulated (schematic or extracted) are named in the line below that begins 'Not a sign-off'"
     echo
     cat "$log"
     for run in "$folder"/*/; do
