@@ -37,9 +37,10 @@ set supply = "$&supply"
 * Reset before each alter, because an operating point taken after a transient can converge to a false state with CT above VDD.
 foreach band 0 1
   let level = $band * $supply
+  set level = "$&level"
   foreach vt 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6
     reset
-    alter vband dc = $&level
+    alter vband dc = $level
     alter vvt dc = $vt
     tran 4p 410n 0 4p
     let d = xdut.tp - xdut.tn
