@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK ?= sky130A
 CONFIG := signoff/kobold_tank.toml
 NETLISTS := build/netlist/kt_core.spice build/netlist/kt_buffer.spice
-LAYOUTS := layout/kt_pair.tcl layout/kt_band.tcl layout/kt_varactor.tcl layout/kt_fixed.tcl layout/kt_tail.tcl
+LAYOUTS := layout/kt_pair.tcl layout/kt_band.tcl layout/kt_varactor.tcl layout/kt_fixed.tcl layout/kt_tail.tcl layout/kt_core.tcl
 SIM := build/signoff/kobold_tank.sim
 RECORDS := doc/records
 

@@ -106,9 +106,13 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # Write the cell and its device cells
-proc finish_block {name} {
+# A cell that places other blocks names its own device cells, so that the
+# blocks' files are left as their scripts wrote them.
+proc finish_block {name {used {}}} {
     select top cell
-    set used [cellname list children $name]
+    if {$used eq ""} {
+        set used [cellname list children $name]
+    }
     writeall force $name {*}$used
     puts "layout: wrote [pwd]/$name.mag with [llength $used] device cells"
     quit -noprompt

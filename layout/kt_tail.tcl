@@ -418,10 +418,10 @@ via23 80.0 209.9
 # Wire the bias nfets
 # Sources drop to the tap row. MCB, MBB and MREP are diodes, and the
 # source of MREP (SREP) runs left on metal2 to RREP.
-lassign [stripe_bands 80.0 $y_nfet 2 0.54 1.0 low] x1 x2
+lassign [stripe_bands 80.0 $y_nfet 2 0.54 1.15 low] x1 x2
 to_tap $x1 $x2 [expr {$y_nfet - 0.2}]
-gate_rail $x1 $x2 $y_nfet 1.0 1
-gate_rail $x1 $x2 $y_nfet 1.0 -1
+gate_rail $x1 $x2 $y_nfet 1.15 1
+gate_rail $x1 $x2 $y_nfet 1.15 -1
 lassign [stripe_bands 86.0 $y_nfet 2 0.44 1.25 low] x1 x2
 to_tap $x1 $x2 [expr {$y_nfet - 0.2}]
 gate_rail $x1 $x2 $y_nfet 1.25 1
@@ -467,7 +467,7 @@ foreach {x net} {80.0 VC 86.0 NBIAS 93.0 PD 101.0 VG 112.0 ENB} {
     set y1 [expr {$net eq "PD" ? 206.0 : $y_nfet + 0.2}]
     rect metal2 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$y_pfet - 0.5}]
 }
-foreach {x y} {80.0 205.38 86.0 205.63 101.0 206.595 93.0 212.12} {
+foreach {x y} {80.0 205.53 86.0 205.63 101.0 206.595 93.0 212.12} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
 }
 

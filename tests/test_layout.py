@@ -26,7 +26,7 @@ def placed(name):
 
 
 def test_make_layout_draws_the_blocks():
-    log("make layout must write each block's cell with its device cells")
+    log("make layout must write each block's cell with its device cells, and the core")
     done = subprocess.run(["make", "-s", "layout"], cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert done.returncode == 0, done.stderr
 
@@ -62,6 +62,12 @@ def test_make_layout_draws_the_blocks():
     assert len({used[name] for name in units}) == 1
     roles = {role: sum(name.startswith(role + "_") for name in units) for role in ("MR", "MN", "MT", "MS", "MD")}
     assert roles == {"MR": 5, "MN": 10, "MT": 160, "MS": 40, "MD": 82}
+
+    log("checking the instances of kt_core")
+    used = placed("kt_core")
+    assert used == {"TAIL": "kt_tail", "PAIR": "kt_pair", "BAND": "kt_band", "FIX": "kt_fixed",
+                    "VAR": "kt_varactor", "RCM": used["RCM"]}
+    assert used["RCM"].startswith("sky130_fd_pr__res_high_po_5p73_")
 
 
 def test_unknown_layer_fails():
