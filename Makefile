@@ -19,8 +19,11 @@ kit:
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
 
 # Netlist the schematics with xschem
+# The buffer is also written as a subcircuit, which decks include where
+# kt_buffer is no cell of the configuration.
 netlist: kit
 	bash xschem/netlist.sh build/netlist
+	bash xschem/netlist.sh --subckt build/netlist/subckt kt_buffer
 
 # Draw the layout blocks with Magic into build/layout
 layout: kit
@@ -37,7 +40,7 @@ test: pytest signoff
 pytest: kit
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlist
+signoff: netlist layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

@@ -2,6 +2,10 @@
 * The core and buffer come from the xschem netlists; the inductor is the lumped model.
 .include ../models/kt_ind.spice
 
+* The buffer's own netlist, for configurations in which kt_buffer is no cell.
+* Where it is one, signoff drops this copy and supplies its own.
+.include ../build/netlist/subckt/kt_buffer.spice
+
 .subckt kt_vco VDD VSS EN BAND VTUNE VREF IREF OUTP OUTN
 xcore VDD VSS EN BAND VTUNE VREF IREF TP TN CT NBIAS kt_core
 xind TP TN CT kt_ind

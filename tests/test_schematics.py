@@ -15,6 +15,7 @@ KIT_DIR = (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / os.environ.get("PD
            / "libs.tech" / "xschem")
 TOP_BLOCKS = ["kt_core", "kt_buffer"]
 BLOCKS = ["kt_pair", "kt_varactor", "kt_band", "kt_tail", "kt_fixed", "kt_core", "kt_buffer"]
+DRAWN = ["kt_pair", "kt_varactor", "kt_band", "kt_tail", "kt_fixed", "kt_core"]
 PORT_SYMBOLS = ("devices/ipin.sym", "devices/opin.sym", "devices/iopin.sym")
 
 
@@ -202,9 +203,10 @@ def named_parameters(tokens):
     return dict(token.split("=", 1) for token in tokens if "=" in token)
 
 
-def run_netlist(schematic_dir, out_dir, *names, check=True):
+def run_netlist(schematic_dir, out_dir, *names, check=True, subckt=False):
     environment = dict(os.environ, KT_SCHEMATIC_DIR=str(schematic_dir))
-    result = subprocess.run(["bash", str(XSCHEM_DIR / "netlist.sh"), str(out_dir), *names],
+    options = ["--subckt"] if subckt else []
+    result = subprocess.run(["bash", str(XSCHEM_DIR / "netlist.sh"), *options, str(out_dir), *names],
                             env=environment, capture_output=True, text=True, timeout=300)
     log(result.stdout.strip())
     if check:
@@ -299,7 +301,28 @@ def test_estimates_are_labelled(name):
         assert estimate.startswith("C"), f"{name}: {estimate} must begin with C"
 
 
+@pytest.mark.parametrize("name", DRAWN)
+def test_drawn_blocks_have_no_estimates(name):
+    # LVS compares the layout with these schematics, so a wire-load estimate left here is a mismatch
+    _wires, instances, texts = read_drawing(XSCHEM_DIR / f"{name}.sch")
+    estimates = [item["name"] for item in instances if item["symbol"] == "devices/capa.sym"]
+    notes = [text for text in texts if text.lower().startswith("estimate")]
+    log(f"{name}: estimated capacitors {estimates}, estimate notes {notes}")
+    assert estimates == []
+    assert notes == []
+
+
 # Check the netlists
+
+def test_buffer_netlists_as_a_subcircuit(tmp_path):
+    run_netlist(XSCHEM_DIR, tmp_path, "kt_buffer", subckt=True)
+    cells = read_netlist(tmp_path / "kt_buffer.spice")
+    expected = [pin for pin, _x, _y in symbol_pins("kt_buffer.sym", XSCHEM_DIR)]
+    log(f"kt_buffer as a subcircuit: ports {' '.join(cells['kt_buffer']['ports'])}")
+    assert not cells["kt_buffer"]["top"]
+    assert cells["kt_buffer"]["ports"] == expected
+    assert cells["kt_buffer"]["instances"]
+
 
 def test_every_block_is_netlisted(netlists):
     cells = netlists["cells"]

@@ -22,10 +22,6 @@ T {lower leg of the
 gate divider} 470 630 0 0 0.25 0.25 {}
 T {0.8 pF holds the switch gate
 against the tank's coupling} 880 650 0 0 0.25 0.25 {}
-T {estimate of the bottom
-plate of CBA} 300 300 0 1 0.25 0.25 {}
-T {estimate of the bottom
-plate of CBB} 1250 300 0 0 0.25 0.25 {}
 N 0 0 240 0 {lab=TP}
 N 240 0 240 120 {lab=TP}
 N 1280 0 1520 0 {lab=TN}
@@ -35,7 +31,6 @@ N 240 240 320 240 {lab=SA}
 N 320 240 400 240 {lab=SA}
 N 400 240 500 240 {lab=SA}
 N 500 240 730 240 {lab=SA}
-N 320 240 320 270 {lab=SA}
 N 400 180 400 240 {lab=SA}
 N 500 240 500 330 {lab=SA}
 N 1280 180 1280 240 {lab=SB}
@@ -43,7 +38,6 @@ N 1200 240 1280 240 {lab=SB}
 N 1120 240 1200 240 {lab=SB}
 N 1020 240 1120 240 {lab=SB}
 N 790 240 1020 240 {lab=SB}
-N 1200 240 1200 270 {lab=SB}
 N 1120 180 1120 240 {lab=SB}
 N 1020 240 1020 330 {lab=SB}
 N 400 -60 400 120 {lab=CT}
@@ -160,12 +154,6 @@ W=20
 L=20
 MF=1
 spiceprefix=X}
-C {devices/capa.sym} 320 300 0 0 {name=CPA
-m=1
-value=20f}
-C {devices/capa.sym} 1200 300 0 0 {name=CPB
-m=1
-value=20f}
 C {devices/lab_pin.sym} 760 200 1 0 {name=l1 lab=VSS}
 C {devices/lab_pin.sym} 460 360 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} 1060 360 0 1 {name=l3 lab=VSS}
@@ -177,8 +165,6 @@ C {devices/lab_pin.sym} 580 500 3 0 {name=l8 lab=VSS}
 C {devices/lab_pin.sym} 640 590 0 0 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 660 620 3 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 840 620 3 0 {name=l11 lab=VSS}
-C {devices/lab_pin.sym} 320 330 3 0 {name=l12 lab=VSS}
-C {devices/lab_pin.sym} 1200 330 3 0 {name=l13 lab=VSS}
 C {devices/lab_wire.sym} 680 240 0 0 {name=l14 lab=SA}
 C {devices/lab_wire.sym} 880 240 0 0 {name=l15 lab=SB}
 C {devices/lab_wire.sym} 880 360 0 0 {name=l16 lab=BG}

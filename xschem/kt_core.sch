@@ -5,10 +5,6 @@ V {}
 S {}
 E {}
 T {VCO core} 0 -640 0 0 0.5 0.5 {}
-T {estimate of the core
-wiring of TP} 210 -490 0 0 0.25 0.25 {}
-T {estimate of the core
-wiring of TN} 470 -140 0 0 0.25 0.25 {}
 T {153 ohm, drain peak 1.95 V at
 res low, 85 C, high band} 970 280 0 1 0.25 0.25 {}
 N 0 -400 220 -400 {lab=TP}
@@ -84,14 +80,6 @@ C {kt_varactor.sym} 900 0 0 0 {name=XVAR}
 C {kt_band.sym} 1300 0 0 0 {name=XBAND}
 C {kt_tail.sym} 1500 400 0 0 {name=XTAIL}
 C {kt_fixed.sym} 600 300 0 0 {name=XFIX}
-C {devices/capa.sym} 220 -370 0 0 {name=CWP
-m=1
-value=50f}
-C {devices/capa.sym} 520 -230 0 0 {name=CWN
-m=1
-value=50f}
-C {devices/lab_pin.sym} 220 -340 3 0 {name=l2 lab=VSS}
-C {devices/lab_pin.sym} 520 -200 3 0 {name=l4 lab=VSS}
 C {devices/lab_pin.sym} 1000 260 3 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 800 80 0 0 {name=l7 lab=VSS}

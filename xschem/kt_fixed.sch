@@ -20,23 +20,15 @@ T {BF at 0.78 of VDD, so the gate stays
 below 1.98 V at the highest supply
 and in strong inversion at the lowest} 820 370 0 0 0.25 0.25 {}
 T {holds BF} 1060 640 0 0 0.25 0.25 {}
-T {estimate of the bottom
-plate of CXA (5 %)} 20 390 0 0 0.25 0.25 {}
-T {estimate of the bottom
-plate of CXB} 1500 390 0 1 0.25 0.25 {}
 N 0 0 240 0 {lab=TP}
 N 240 0 240 120 {lab=TP}
 N 1280 0 1520 0 {lab=TN}
 N 1280 0 1280 120 {lab=TN}
 N 240 180 240 240 {lab=GFA}
-N 120 240 240 240 {lab=GFA}
-N 120 240 120 270 {lab=GFA}
 N 240 240 240 320 {lab=GFA}
 N 240 320 380 320 {lab=GFA}
 N 240 320 240 420 {lab=GFA}
 N 1280 180 1280 240 {lab=GFB}
-N 1280 240 1400 240 {lab=GFB}
-N 1400 240 1400 270 {lab=GFB}
 N 1280 240 1280 320 {lab=GFB}
 N 1140 320 1280 320 {lab=GFB}
 N 1280 320 1280 420 {lab=GFB}
@@ -143,14 +135,6 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/capa.sym} 120 300 0 0 {name=CPXA
-m=1
-value=279.8f}
-C {devices/capa.sym} 1400 300 0 0 {name=CPXB
-m=1
-value=279.8f}
-C {devices/lab_pin.sym} 120 330 3 0 {name=l1 lab=VSS}
-C {devices/lab_pin.sym} 1400 330 3 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} 420 350 3 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 1100 350 3 0 {name=l4 lab=VSS}
 C {devices/lab_pin.sym} 220 450 0 0 {name=l5 lab=VSS}

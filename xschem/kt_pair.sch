@@ -14,10 +14,6 @@ T {matches C1A} 1130 40 0 0 0.25 0.25 {}
 T {0.21 pF, with 0.52 pF of gate
 sets n to 1.5 (noise sweep)} 340 475 0 0 0.25 0.25 {}
 T {matches C2A} 1040 475 0 0 0.25 0.25 {}
-T {estimate of the bottom
-plate of C1A (4 %)} 600 290 0 0 0.25 0.25 {}
-T {estimate of the bottom
-plate of C1B} 920 290 0 1 0.25 0.25 {}
 T {5 kohm, the gates follow
 VG within 12 ns of EN} 130 380 0 0 0.25 0.25 {}
 T {matches RGA} 1240 380 0 0 0.25 0.25 {}
@@ -36,16 +32,12 @@ N 160 240 320 240 {lab=G1}
 N 320 240 440 240 {lab=G1}
 N 440 240 440 300 {lab=G1}
 N 440 300 440 330 {lab=G1}
-N 440 300 560 300 {lab=G1}
-N 560 300 560 330 {lab=G1}
 N 320 240 320 290 {lab=G1}
 N 1080 180 1080 240 {lab=G2}
 N 1080 240 1200 240 {lab=G2}
 N 1200 240 1360 240 {lab=G2}
 N 1080 240 1080 300 {lab=G2}
 N 1080 300 1080 330 {lab=G2}
-N 960 300 1080 300 {lab=G2}
-N 960 300 960 330 {lab=G2}
 N 1200 240 1200 290 {lab=G2}
 N 320 350 320 460 {lab=VG}
 N 0 460 320 460 {lab=VG}
@@ -155,20 +147,12 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/capa.sym} 560 360 0 0 {name=CP1A
-m=1
-value=58f}
-C {devices/capa.sym} 960 360 0 0 {name=CP1B
-m=1
-value=58f}
 C {devices/lab_pin.sym} 80 240 0 0 {name=l1 lab=VSS}
 C {devices/lab_pin.sym} 1440 240 0 1 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} 1540 400 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 300 320 0 0 {name=l4 lab=VSS}
 C {devices/lab_pin.sym} 1220 320 0 1 {name=l5 lab=VSS}
 C {devices/lab_pin.sym} 440 390 3 0 {name=l6 lab=VSS}
-C {devices/lab_pin.sym} 560 390 3 0 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 960 390 3 0 {name=l8 lab=VSS}
 C {devices/lab_pin.sym} 1080 390 3 0 {name=l9 lab=VSS}
 C {devices/lab_wire.sym} 400 240 0 0 {name=l10 lab=G1}
 C {devices/lab_wire.sym} 1160 240 0 0 {name=l11 lab=G2}

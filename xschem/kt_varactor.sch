@@ -19,17 +19,11 @@ T {1 kohm puts the gate pole near
 T {matches RBA} 1240 680 0 1 0.25 0.25 {}
 T {20 pF holds VREF against
 the gates' current} 800 760 0 0 0.25 0.25 {}
-T {estimate of the bottom
-plate of CCA (4 %)} 20 390 0 0 0.25 0.25 {}
-T {estimate of the bottom
-plate of CCB} 1500 390 0 1 0.25 0.25 {}
 N 0 0 240 0 {lab=TP}
 N 240 0 240 120 {lab=TP}
 N 1280 0 1520 0 {lab=TN}
 N 1280 0 1280 120 {lab=TN}
 N 240 180 240 240 {lab=GA}
-N 120 240 240 240 {lab=GA}
-N 120 240 120 270 {lab=GA}
 N 240 240 240 320 {lab=GA}
 N 240 320 380 320 {lab=GA}
 N 240 320 240 480 {lab=GA}
@@ -37,8 +31,6 @@ N 240 480 380 480 {lab=GA}
 N 240 480 240 640 {lab=GA}
 N 240 640 450 640 {lab=GA}
 N 1280 180 1280 240 {lab=GB}
-N 1280 240 1400 240 {lab=GB}
-N 1400 240 1400 270 {lab=GB}
 N 1280 240 1280 320 {lab=GB}
 N 1140 320 1280 320 {lab=GB}
 N 1280 320 1280 480 {lab=GB}
@@ -164,14 +156,6 @@ W=100
 L=100
 MF=1
 spiceprefix=X}
-C {devices/capa.sym} 120 300 0 0 {name=CPA
-m=1
-value=280f}
-C {devices/capa.sym} 1400 300 0 0 {name=CPB
-m=1
-value=280f}
-C {devices/lab_pin.sym} 120 330 3 0 {name=l1 lab=VSS}
-C {devices/lab_pin.sym} 1400 330 3 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} 480 620 1 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 1040 620 1 0 {name=l4 lab=VSS}
 C {devices/lab_pin.sym} 760 740 3 0 {name=l5 lab=VSS}

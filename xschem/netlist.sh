@@ -6,8 +6,14 @@ set -euo pipefail
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 schematics=${KT_SCHEMATIC_DIR:-$here}
 
+# Write the top cell's .subckt line on request, so that a deck can .include the netlist
+subckt=0
+if [ "${1:-}" = "--subckt" ]; then
+    subckt=1
+    shift
+fi
 if [ $# -lt 1 ]; then
-    echo "usage: $0 OUTDIR [BLOCK ...]" >&2
+    echo "usage: $0 [--subckt] OUTDIR [BLOCK ...]" >&2
     exit 2
 fi
 out=$1
@@ -39,7 +45,7 @@ for name in "${tops[@]}"; do
     fi
     rm -f "$netlist"
     echo "netlist: $name"
-    if ! xschem -n -s -q -x --rcfile "$schematics/xschemrc" --tcl 'set undo_type memory' \
+    if ! xschem -n -s -q -x --rcfile "$schematics/xschemrc" --tcl "set undo_type memory; set top_is_subckt $subckt" \
             -o "$out" -N "$name.spice" "$schematic"; then
         echo "netlist: xschem failed on $name" >&2
         status=1
@@ -55,6 +61,11 @@ for name in "${tops[@]}"; do
     if grep -q "IS MISSING" "$netlist"; then
         echo "netlist: xschem failed on $name, a symbol is missing:" >&2
         grep "IS MISSING" "$netlist" >&2
+        status=1
+        continue
+    fi
+    if [ $subckt -eq 1 ] && ! grep -qi "^\.subckt $name " "$netlist"; then
+        echo "netlist: $netlist has no .subckt line for $name" >&2
         status=1
         continue
     fi
