@@ -8,7 +8,7 @@ LAYOUTS := layout/kt_pair.tcl layout/kt_band.tcl layout/kt_varactor.tcl layout/k
 SIM := build/signoff/kobold_tank.sim
 RECORDS := doc/records
 
-.PHONY: all kit netlist layout osc test pytest signoff records noise-sweep crossings clean $(RECORDS)/noise.txt $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt $(RECORDS)/crossings_loopgain.txt $(RECORDS)/crossings_tail.txt $(RECORDS)/crossings_osc.txt
+.PHONY: all kit netlist layout extract osc test pytest signoff records noise-sweep crossings clean $(RECORDS)/noise.txt $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt $(RECORDS)/crossings_loopgain.txt $(RECORDS)/crossings_tail.txt $(RECORDS)/crossings_osc.txt
 
 all: osc
 
@@ -40,7 +40,12 @@ test: pytest signoff
 pytest: kit
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlist layout
+# Extract the drawn core, then merge its transistor fingers so that the benches simulate in minutes
+extract: netlist layout
+	signoff extract signoff/kt_core.toml kt_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/kt_core.spice build/extracted/kt_core.merged.spice
+
+signoff: netlist layout extract
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

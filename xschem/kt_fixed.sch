@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Fixed tank capacitance} 0 -140 0 0 0.5 0.5 {}
-T {1.43 pF per node with MFA,
+T {1.1 pF per node with MFA,
 mostly gate oxide, so it
 spreads less over the
 corners than a MIM} 20 30 0 0 0.25 0.25 {}
@@ -64,32 +64,32 @@ L=52.9
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 320 0 0 {name=MFA
-W=470
+W=370
 L=0.5
-nf=94
+nf=74
 mult=1
-ad=68.15
-pd=497.26
-as=69.6
-ps=507.84
-nrd=0.000617021
-nrs=0.000617021
+ad=53.65
+pd=391.46
+as=55.1
+ps=402.04
+nrd=0.000783784
+nrs=0.000783784
 sa=0
 sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 320 0 1 {name=MFB
-W=470
+W=370
 L=0.5
-nf=94
+nf=74
 mult=1
-ad=68.15
-pd=497.26
-as=69.6
-ps=507.84
-nrd=0.000617021
-nrs=0.000617021
+ad=53.65
+pd=391.46
+as=55.1
+ps=402.04
+nrd=0.000783784
+nrs=0.000783784
 sa=0
 sb=0
 sd=0
