@@ -43,7 +43,7 @@ pytest: kit
 # Extract the drawn core, then merge its transistor fingers so that the benches simulate in minutes
 extract: netlist layout
 	signoff extract signoff/kt_core.toml kt_core
-	$(PYTHON) scripts/merge_fingers.py build/extracted/kt_core.spice build/extracted/kt_core.merged.spice
+	$(PYTHON) scripts/merge_fingers.py --instances xpair,xvar,xband,xtail,xfix build/extracted/kt_core.spice build/extracted/kt_core.merged.spice
 
 signoff: netlist layout extract
 	@for config in signoff/*.toml; do \
@@ -70,7 +70,7 @@ $(RECORDS)/supply_step.txt: netlist
 	scripts/record.sh rec_supply_step tt $@
 
 $(RECORDS)/crossing.txt: netlist
-	scripts/record.sh rec_crossing tt,ss_cold,ff_hot $@
+	scripts/record.sh rec_crossing tt,ss_cold,ff_hot $@ "--schematic"
 
 # Shortest benches at the crossings of the specification's ranges
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rcl_lv,ss_rcl_hv,ff_rch_lv,ff_rch_hv

@@ -29,81 +29,85 @@ rshort xdut.tp short 1e12 noisy=0
 vshort short xdut.tn dc 0
 hsense sense 0 vshort 1
 
+* Sweep capacitors of the bench, zero for the drawn divider. A capacitor across C1 lowers n and
+* one across C2 raises it, which leaves the netlist of the core untouched, drawn or not.
+cup1 xdut.tn xdut.xcore.xpair.g1 0
+cup2 xdut.tp xdut.xcore.xpair.g2 0
+cdown1 xdut.xcore.xpair.g1 0 0
+cdown2 xdut.xcore.xpair.g2 0 0
+
 .control
 set num_threads=1
 
-* divider as drawn
-let c1 = @c.xdut.xcore.xpair.xc1a.c1[capacitance]
-let c2 = @c.xdut.xcore.xpair.xc2a.c1[capacitance]
-set c1 = "$&c1"
-set c2 = "$&c2"
-
-* sum the tail transconductance over the tail and slice devices
+* tail transconductance from a 1 % step of IREF at the operating point
 op
-let gm_sum = 0
-let gm_terms = 0
-foreach probe @m.xdut.xcore.xtail.xmt1.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmt2.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmt3.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmt4.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmt5.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmt6.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmt7.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmt8.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmts1.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmts2.msky130_fd_pr__nfet_01v8[gm]
-  let gm_device = 0
-  let gm_device = $probe
-  if gm_device > 0
-    let gm_sum = gm_sum + gm_device
-    let gm_terms = gm_terms + 1
-  end
-end
-
-* Define gm_tail_ms only when all ten devices answered, because a probe that ngspice cannot find leaves gm_device at zero
-if gm_terms = 10
-  let gm_tail_ms = gm_sum * 1e3
-end
+let itail0 = l.xdut.xind.ln#branch - l.xdut.xind.lp#branch
+let nb0 = v(xdut.xcore.xtail.nb)
+set itail0 = "$&itail0"
+set nb0 = "$&nb0"
+alter iref dc = 101u
+op
+let itail1 = l.xdut.xind.ln#branch - l.xdut.xind.lp#branch
+let nb1 = v(xdut.xcore.xtail.nb)
+alter iref dc = 100u
+let gm_tail_ms = abs(itail1 - $itail0) / abs(nb1 - $nb0) * 1e3
 print gm_tail_ms
 echo "$&gm_tail_ms" > gm_tail.txt
 echo "target n lg r_ohm f0_ghz" > noise_points.txt
 
-* sweep C2 for n from 1.3 to 3; target 0 is the drawn divider, which gives the gate capacitance
-foreach target 0 1.3 1.4 1.5 1.6 1.8 2.0 2.2 2.5 2.8 3.0
-  let c2new = $c2
-  if $target > 0
-    let c2new = ($target - 1) * $c1 - $cg
+* sweep n from 1.3 to 3; target 0 is the drawn divider, and target -1 adds 100 fF across C2 to find C1
+set c1 = 0
+set cfix = 0
+set n0 = 0
+foreach target 0 -1 1.3 1.4 1.5 1.6 1.8 2.0 2.2 2.5 2.8 3.0
+  let cup = 0
+  let cdown = 0
+  if $target = -1
+    let cdown = 100f
   end
-  if c2new < 20f
-    echo "n $target needs C2 below 20 fF, skipped"
-  else
-    alter @c.xdut.xcore.xpair.xc2a.c1[capacitance] = $&c2new
-    alter @c.xdut.xcore.xpair.xc2b.c1[capacitance] = $&c2new
+  if $c1 > 0
+    if $target > $n0
+      let cdown = ($target - $n0) * $c1
+    else
+      let cup = $cfix / ($target - 1) - $c1
+    end
+  end
+  alter cup1 = $&cup
+  alter cup2 = $&cup
+  alter cdown1 = $&cdown
+  alter cdown2 = $&cdown
 
-    * resonance, divider ratio and loop gain with the short open, then the tank alone
-    alter rshort = 1e12
-    ac lin 701 1.8g 3.2g
-    let y = 1 / (xdut.tp - xdut.tn)
-    let b = imag(y)
-    let g = real(y)
-    let ratio = abs(xdut.tp - xdut.tn) / abs(xdut.xcore.xpair.g2 - xdut.xcore.xpair.g1)
-    meas ac f0 when b=0 rise=1
-    meas ac gon find g at=f0
-    meas ac n find ratio at=f0
-    set f0 = "$&f0"
-    set gon = "$&gon"
-    set n = "$&n"
+  * resonance, divider ratio and loop gain with the short open, then the tank alone
+  alter rshort = 1e12
+  ac lin 701 1.8g 3.2g
+  let y = 1 / (xdut.tp - xdut.tn)
+  let b = imag(y)
+  let g = real(y)
+  let ratio = abs(v(xdut.tp) - v(xdut.tn)) / abs(v(xdut.xcore.xpair.g2) - v(xdut.xcore.xpair.g1))
+  meas ac f0 when b=0 rise=1
+  meas ac gon find g at=f0
+  meas ac n find ratio at=f0
+  set f0 = "$&f0"
+  set gon = "$&gon"
+  set n = "$&n"
+
+  * C1 from the step of n that 100 fF across C2 gives, and C2 with the gate capacitance from n
+  if $target = 0
+    set n0 = "$n"
+  end
+  if $target = -1
+    let c1 = 100f / ($n - $n0)
+    let cfix = ($n0 - 1) * c1
+    set c1 = "$&c1"
+    set cfix = "$&cfix"
+    echo "drawn divider: n $n0, C1 $c1 F, C2 with the gate $cfix F"
+  else
     alter iref dc = 0
     ac lin 701 1.8g 3.2g
     let g = real(1 / (xdut.tp - xdut.tn))
     meas ac gtank find g at=$f0
     set gtank = "$&gtank"
     alter iref dc = 100u
-    if $target = 0
-      let cg = ($n - 1) * $c1 - $c2
-      set cg = "$&cg"
-      echo "drawn divider: n $n, gate capacitance $cg F"
-    end
 
     * short-circuit noise into the tank at f0, every contribution to a file of its own
     alter rshort = 1m
@@ -116,3 +120,4 @@ foreach target 0 1.3 1.4 1.5 1.6 1.8 2.0 2.2 2.5 2.8 3.0
   end
 end
 .endc
+

@@ -34,37 +34,15 @@ meas ac corner when gain=0.70710678 fall=1
 let filter_corner_khz = corner / 1e3
 let mirror_gain = abs(itail[0]) / 1u
 let rcm_eff = abs(xdut.ct[0]) / abs(itail[0])
-let gate_follow = abs(xdut.xcore.xvar.ga) / abs(xdut.ct)
+let gate_follow = abs(v(xdut.xcore.xvar.ga)) / abs(v(xdut.ct))
 meas ac gate_per_ct_1mhz find gate_follow at=1meg
 print filter_corner_khz mirror_gain rcm_eff
 set rcm = "$&rcm_eff"
 
-* tail transconductance at the operating point, summed over the tail and slice devices
-op
-let gm_sum = 0
-let gm_terms = 0
-foreach probe @m.xdut.xcore.xtail.xmt1.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmt2.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmt3.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmt4.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmt5.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmt6.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmt7.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmt8.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmts1.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xdut.xcore.xtail.xmts2.msky130_fd_pr__nfet_01v8[gm]
-  let gm_device = 0
-  let gm_device = $probe
-  if gm_device > 0
-    let gm_sum = gm_sum + gm_device
-    let gm_terms = gm_terms + 1
-  end
-end
-
-* Define gm_tail_ms only when all ten devices answered, because a probe that ngspice cannot find leaves gm_device at zero
-if gm_terms = 10
-  let gm_tail_ms = gm_sum * 1e3
-end
+* tail transconductance, from the tail current per volt of the mirror's gate at 1 kHz
+* Net voltages serve the extracted core as well as the schematic, whose devices are renumbered.
+let nb_per_iref = abs(v(xdut.xcore.xtail.nb)[0])
+let gm_tail_ms = abs(itail[0]) / nb_per_iref * 1e3
 print gm_tail_ms
 
 * noise at the centre tap and in the tail current at 1 MHz

@@ -20,6 +20,12 @@ OTHER_TOTAL = re.compile(r"^onoise_([a-z]\.?.+?)$", re.I)
 SUB_PARTS = ("_thermal", "_1overf")
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
+# Devices of a flat, extracted core are named by number, so their role comes from their nets
+FLAT_DEVICE = re.compile(r"\.xcore\.(x\d+)\.", re.I)
+PAIR_GATES = {"xpair.g1", "xpair.g2"}
+TANK_NETS = ("xvar.", "xband.", "xfix.")
+ACTIVE_NETS = {"cs", "vg", "enb", "ct"}
+
 
 def read_contributions(path):
     """Every 'name = value' line of an ngspice noise dump, values in A/rtHz."""
@@ -56,7 +62,53 @@ def device_totals(values):
     return totals
 
 
-def split_densities(values):
+def flat_roles(path):
+    """{instance: "pair" | "active" | "tank"} of the devices in a flat kt_core netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    roles = {}
+    inside = False
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "kt_core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            nets = [word.lower() for word in words[1:] if "=" not in word and not word.startswith("sky130")]
+            if "nfet" in line and len(nets) >= 4 and nets[1] in PAIR_GATES and nets[0] in ("tp", "tn"):
+                role = "pair"
+            elif any(net.startswith(TANK_NETS) for net in nets):
+                role = "tank"
+            elif any(net.startswith(("xtail.", "xpair.")) or net in ACTIVE_NETS for net in nets):
+                role = "active"
+            elif any(net in ("tp", "tn") for net in nets):
+                role = "tank"
+            else:
+                role = "active"
+            roles[words[0].lower()] = role
+    return roles
+
+
+def role_of(device, roles):
+    """The role of a device in the noise dump, from its hierarchical name or, when flat, from its nets."""
+    if PAIR_DEVICE.search(device):
+        return "pair"
+    if flat := FLAT_DEVICE.search(device):
+        if flat[1] not in roles:
+            raise InputError(f"{device} is not in the core's netlist")
+        return roles[flat[1]]
+    if ACTIVE.search(device):
+        return "active"
+    if TANK.search(device):
+        return "tank"
+    return None
+
+
+def split_densities(values, roles=None):
     """(s_pair, s_other, s_tank) in A^2/Hz.
 
     s_pair is the channel noise (thermal and flicker) of the two pair devices,
@@ -65,17 +117,19 @@ def split_densities(values):
     """
     s_pair = s_other = s_tank = 0.0
     found_pair = 0
+    roles = roles or {}
     for device, power in device_totals(values).items():
-        if PAIR_DEVICE.search(device):
+        role = role_of(device, roles)
+        if role == "pair":
             channel = sum(values.get(f"onoise.m.{device}.{part}", 0.0) ** 2 for part in ("id", "1overf"))
             if f"onoise.m.{device}.id" not in values:
                 raise InputError(f"{device} has no channel noise line (.id)")
             found_pair += 1
             s_pair += channel
             s_other += max(power - channel, 0.0)
-        elif ACTIVE.search(device):
+        elif role == "active":
             s_other += power
-        elif TANK.search(device):
+        elif role == "tank":
             s_tank += power
     if found_pair != 2:
         raise InputError(f"found {found_pair} pair devices in the noise dump, not 2")
@@ -96,14 +150,14 @@ def read_gm_tail(path):
     return value
 
 
-def sweep(folder, temp_k):
+def sweep(folder, temp_k, roles=None):
     points = read_wrdata(folder / "noise_points.txt", POINT_COLUMNS, min_rows=1)
     raw_targets = [line.split()[0] for line in (folder / "noise_points.txt").read_text().splitlines()[1:] if line.strip()]
     kt4 = 4 * BOLTZMANN * temp_k
     rows = []
     for index, label in enumerate(raw_targets):
         values = read_contributions(folder / f"noise_t{label}")
-        s_pair, s_other, s_tank = split_densities(values)
+        s_pair, s_other, s_tank = split_densities(values, roles)
         r_ohm, lg = points["r_ohm"][index], points["lg"][index]
         if r_ohm <= 0 or lg <= 0:
             raise InputError(f"point {label}: R {r_ohm} and LG {lg} must be positive")
@@ -125,7 +179,9 @@ def main(argv=None):
         temp_k = read_temperature()
         folder = run_dir(args.dir)
         print(f"reading {folder / 'noise_points.txt'}")
-        rows = sweep(folder, temp_k)
+        cells = folder / "cells.spice"
+        roles = flat_roles(cells) if cells.is_file() else {}
+        rows = sweep(folder, temp_k, roles)
         gm_tail_ms = read_gm_tail(folder / "gm_tail.txt")
     except InputError as error:
         print(f"noise_bench: {error}", file=sys.stderr)

@@ -55,6 +55,14 @@ def parse_mos(line, where):
     return name, [drain, gate, source, body], model, params
 
 
+def restore_hierarchy(lines, instances):
+    """Name nets flattened from an instance (xpair_g1) as the schematic does (xpair.g1), so probes find them."""
+    if not instances:
+        return lines
+    pattern = re.compile(r"\b(" + "|".join(re.escape(name) for name in instances) + r")_(\w+)")
+    return [pattern.sub(r"\1.\2", line) if not line.startswith("*") else line for line in lines]
+
+
 def merge(lines):
     """Return the lines with parallel fingers of equal length and width merged."""
     out = []
@@ -109,6 +117,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", type=Path)
     parser.add_argument("target", type=Path)
+    parser.add_argument("--instances", default="", help="comma-separated instances whose flattened nets get their dot back")
     args = parser.parse_args(argv)
     try:
         if not args.source.is_file():
@@ -117,7 +126,7 @@ def main(argv=None):
         if ".subckt" not in text.lower():
             raise NetlistError(f"{args.source} holds no .subckt")
         lines = text.splitlines()
-        merged = merge(lines)
+        merged = restore_hierarchy(merge(lines), [name for name in args.instances.split(",") if name])
     except NetlistError as problem:
         print(f"merge_fingers: {problem}", file=sys.stderr)
         return 1

@@ -102,3 +102,16 @@ def test_unterminated_subckt_fails(tmp_path):
     done, target = run(tmp_path, f".subckt core d g s VSS\nX1 d g s VSS {NFET} w=5 l=0.15\n")
     assert done.returncode != 0
     assert "ends inside" in done.stderr
+
+
+def test_flattened_nets_get_their_hierarchy_back(tmp_path):
+    log("xvar_ga becomes xvar.ga for a listed instance, and other names stay")
+    source = tmp_path / "in.spice"
+    target = tmp_path / "out.spice"
+    source.write_text(".subckt core TP VSS\nC1 TP xvar_ga 1f\nC2 cs xother_n 1f\n.ends\n")
+    done = subprocess.run([sys.executable, str(SCRIPT), "--instances", "xvar,xpair", str(source), str(target)],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    text = target.read_text()
+    assert "C1 TP xvar.ga 1f" in text
+    assert "C2 cs xother_n 1f" in text

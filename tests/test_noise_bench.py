@@ -151,3 +151,50 @@ def test_missing_pair_device_fails(tmp_path):
     path.write_text(f"{TAIL} = 1e-11\nonoise_spectrum = 1e-11\n")
     with pytest.raises(InputError):
         split_densities(read_contributions(path))
+
+
+FLAT_CELLS = """.subckt kt_core VDD VSS EN BAND VTUNE VREF IREF TP TN CT NBIAS
+X3 TP xpair.g1 cs VSS sky130_fd_pr__nfet_01v8 l=0.15 w=300 nf=60
+X34 TN xpair.g2 cs VSS sky130_fd_pr__nfet_01v8 l=0.15 w=300 nf=60
+X4 VSS xtail.nb xtail.x VSS sky130_fd_pr__nfet_01v8 l=7.5 w=997.5 nf=105
+X11 VTUNE xvar.ga VTUNE VTUNE sky130_fd_pr__pfet_01v8 l=0.15 w=1000 nf=200
+X99 CT VDD VSS sky130_fd_pr__res_high_po_5p73 l=1.42
+.ends
+"""
+
+
+def flat_dump(path):
+    lines = []
+    for instance, channel, parasitic in (("x3", 2e-22, 1e-24), ("x34", 2e-22, 1e-24)):
+        name = f"onoise.m.xdut.xcore.{instance}.msky130_fd_pr__nfet_01v8"
+        lines += [f"{name} = {math.sqrt(channel + parasitic):.10e}", f"{name}.id = {math.sqrt(channel):.10e}",
+                  f"{name}.rs = {math.sqrt(parasitic):.10e}"]
+    lines += ["onoise.m.xdut.xcore.x4.msky130_fd_pr__nfet_01v8 = %.10e" % math.sqrt(3e-23),
+              "onoise.m.xdut.xcore.x11.msky130_fd_pr__pfet_01v8 = %.10e" % math.sqrt(4e-23),
+              "onoise_r.xdut.xcore.x99.rbody = %.10e" % math.sqrt(5e-24),
+              "onoise_spectrum = 1.0e-11"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_flat_core_roles_come_from_nets(tmp_path):
+    log("a flat, extracted core: the pair by its gates, the tail and RCM as active, the varactor as tank")
+    from measure.noise_bench import flat_roles
+    cells = tmp_path / "cells.spice"
+    cells.write_text(FLAT_CELLS)
+    roles = flat_roles(cells)
+    assert roles == {"x3": "pair", "x34": "pair", "x4": "active", "x11": "tank", "x99": "active"}
+    flat_dump(tmp_path / "dump")
+    s_pair, s_other, s_tank = split_densities(read_contributions(tmp_path / "dump"), roles)
+    assert s_pair == pytest.approx(4e-22, rel=1e-6, abs=0)
+    assert s_other == pytest.approx(2e-24 + 3e-23 + 5e-24, rel=1e-6, abs=0)
+    assert s_tank == pytest.approx(4e-23, rel=1e-6, abs=0)
+
+
+def test_flat_device_missing_from_netlist_fails(tmp_path):
+    log("a numbered device that the core's netlist lacks must fail, not drop out")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(FLAT_CELLS.replace("X4 ", "X5 "))
+    from measure.noise_bench import flat_roles
+    flat_dump(tmp_path / "dump")
+    with pytest.raises(InputError):
+        split_densities(read_contributions(tmp_path / "dump"), flat_roles(cells))

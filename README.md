@@ -2,7 +2,7 @@
 
 KOBOLD-TANK is a fully differential 2.4 GHz LC VCO hard macro on SKY130 for the frequency synthesizer of a wireless microcontroller. A cross-coupled nfet_01v8 pair is driven from the opposite tank nodes through a cap_mim_m3_1 divider of ratio n, which is chosen to minimise the active circuit's noise factor while keeping a start-up loop gain of at least two at the slow, cold corner. The tank is a 2 nH differential inductor (a lumped model with Q = 10 at 2.44 GHz, outside the drawn core), a pair of AC-coupled pfet_01v8 varactors on VTUNE and a one-bit MIM bank on BAND. A cascode nfet mirror with an RC filter sets the tail current from IREF, and a pseudo-differential common-source buffer drives the 100 fF input of the synthesizer's divider.
 
-This is the first circuit at transistor level. It oscillates in both bands at typical, and every row of the specification has its bench. Only the pair, the band bank, the varactors and the fixed capacitance of the core are drawn so far (see Layout), and every figure below comes from the schematic netlists. Corners, the rest of the layout, the model and the datasheet come next, and what is not met or not built stands in `signoff/pending`.
+The core (pair, divider, varactors with their coupling capacitors, band bank, fixed capacitance, tail and RCM) is drawn in Magic Tcl, is DRC and LVS clean, and every row of the specification that names extracted transistors is simulated on the extracted core with the inductor model attached. The buffer stays a schematic with estimated wire loads. The Python model and the datasheet come next, and what is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
