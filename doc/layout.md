@@ -203,3 +203,27 @@ The largest wiring capacitances in the extracted netlist are given below. They d
 | IREF | 730 | 421 to VSS, 167 to NB |
 | VCF | 382 | 291 to VSS |
 | CS | 308 | 224 to X, 34 to VCF, 29 to VSS |
+
+## kt_core
+
+kt_core is 312.0 µm wide and 883.5 µm tall, from (−156.0, −222.5) to (156.0, 661.0) µm about the tail's origin, 0.276 mm² in all. The blocks are stacked on the vertical axis, from the bottom: kt_tail, kt_pair (its CS straps right above the tail's CS), kt_band, RCM beside the centre-tap rail, kt_fixed and kt_varactor. Two metal5 rails carry TP and TN over the stack at x from −22.2 to −15.0 and from 15.0 to 22.2 µm, the range that every block's TP and TN pads share, with via4 arrays down onto each pad. A third metal5 rail on the axis carries CT from the pair and the band bank to RCM and the top edge. The inductor attaches to TP, TN and CT at the top edge.
+
+| Port | Layer | Place (µm) |
+|---|---|---|
+| TP | metal5 | top edge, x from −22.2 to −15.0 |
+| TN | metal5 | top edge, x from 15.0 to 22.2 |
+| CT | metal5 | top edge, x from −2.0 to 2.0 |
+| BAND | metal2 | bottom edge, x from −70.3 to −69.7 |
+| EN | metal2 | bottom edge, x from 69.7 to 70.3 |
+| IREF | metal3 | bottom edge, x from 11.1 to 13.7 |
+| VSS | metal1 | bottom edge, x from −40.0 to −30.0 |
+| NBIAS | metal3 | right edge, y from 207.6 to 208.4 |
+| VDD | metal3 | right edge, y from 214.3 to 219.3 |
+| VTUNE | metal2 | left edge, y from 452.4 to 453.4 |
+| VREF | metal3 | left edge, y from 454.2 to 455.6 |
+
+The core is signed off alone by `signoff run signoff/kt_core.toml`: Magic's and KLayout's DRC, LVS against the schematic (74 devices after parallel merging, 11 ports), extraction with capacitance only (about 20.4 pF of wiring in all), and the core's start-up loop gain with the inductor model and the buffer as its load. `doc/plots/kt_core_layout.png` shows the whole core.
+
+Magic's extraction keeps every transistor finger apart (about 2,500 of them), which makes a transient of the extracted core several times slower than the schematic's. `make extract` therefore merges the parallel fingers of equal length, width and nets into one device with their widths and junction areas summed (`scripts/merge_fingers.py`, at most 1000 µm of width a device because of the model's bins), gives the flattened nets their schematic names back (`xvar_ga` becomes `xvar.ga`), and the models configuration simulates that netlist. The parasitic capacitors are kept unchanged.
+
+`python3 -m measure.tank_capacitance build/extracted/kt_core.spice` prints the extracted wiring capacitance of each tank node and of the bottom-plate nodes against the estimates that the schematic carried before the core was drawn. Its record is `doc/records/tank_capacitance.txt`.
