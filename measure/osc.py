@@ -44,6 +44,7 @@ KIT_PINS = (
     ("ind_", ("a", "b", "ct", "sub")),
     ("res_", ("r0", "r1", "b")),
 )
+WIRING = re.compile(r"^cw\d+$", re.I)
 ELEMENT_PINS = {
     "r": ("p", "n"),
     "c": ("p", "n"),
@@ -458,6 +459,9 @@ def flatten(body, subcircuits, global_nets, path, netmap, devices, stack):
                 )
             child = dict(zip(definition.ports, (net(n) for n in nodes)))
             flatten(definition.body, subcircuits, global_nets, name, child, devices, stack + (model,))
+        elif WIRING.match(words[0]):
+            # Magic's wiring capacitors couple two wires and are no device, so the 1.98 V rule skips them
+            continue
         elif letter in ELEMENT_PINS:
             pins = ELEMENT_PINS[letter]
             if len(words) < len(pins) + 1:

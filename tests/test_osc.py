@@ -573,3 +573,20 @@ def test_remove_raw_only_after_measuring(tmp_path, monkeypatch, capsys):
     assert not (folder / "osc.raw").exists()
     code, _, _ = run_measure(folder, monkeypatch, capsys, "--remove-raw")
     assert code != 0
+
+
+def test_vmax_skips_extracted_wiring_capacitors(tmp_path):
+    print("osc: a wiring capacitor Cw7 across 2.5 V is no device; the resistor across 1.2 V is the worst", flush=True)
+    cells = STRESS_CELLS.format(first="Cw7 p r 1f", second="rload p q 1k")
+    (tmp_path / "cells.spice").write_text(cells)
+    (tmp_path / "run.sp").write_text("stress test\n.include cells.spice\nxdut a b c d pair\n.end\n")
+    times = np.linspace(0, 1e-6, 1001)
+    write_raw(tmp_path / "osc.raw", {"time": times, "v(a)": np.full(times.size, 1.2),
+                                     "v(b)": np.zeros(times.size), "v(c)": np.full(times.size, -1.3),
+                                     "v(d)": np.zeros(times.size)})
+    raw = tmp_path / "osc.raw"
+    devices = osc.dut_devices(tmp_path)
+    assert [device.name for device in devices] == ["xdut.rload"]
+    value, note = osc.worst_stress(devices, read_raw(raw)[0], raw)
+    assert value == pytest.approx(1.2)
+    assert "xdut.rload" in note
