@@ -8,7 +8,7 @@ LAYOUTS := layout/kt_pair.tcl layout/kt_band.tcl layout/kt_varactor.tcl layout/k
 SIM := build/signoff/kobold_tank.sim
 RECORDS := doc/records
 
-.PHONY: all kit netlist layout extract osc test pytest signoff records noise-sweep crossings clean $(RECORDS)/noise.txt $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt $(RECORDS)/crossings_loopgain.txt $(RECORDS)/crossings_tail.txt $(RECORDS)/crossings_osc.txt
+.PHONY: all kit netlist layout layout-plot extract osc test pytest signoff records noise-sweep crossings clean $(RECORDS)/noise.txt $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt $(RECORDS)/crossings_loopgain.txt $(RECORDS)/crossings_tail.txt $(RECORDS)/crossings_osc.txt
 
 all: osc
 
@@ -39,6 +39,13 @@ test: pytest signoff
 
 pytest: kit
 	$(PYTHON) -m pytest -v tests
+
+# Plot the drawn core from the GDS that Magic writes
+# The plot needs the klayout Python module, which PYTHON_EXE provides.
+layout-plot: layout
+	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	bash scripts/write_gds.sh kt_core build/layout/kt_core.gds
+	$(PYTHON_EXE) scripts/plot_layout.py --height 1200 build/layout/kt_core.gds doc/plots/kt_core_layout.png
 
 # Extract the drawn core, then merge its transistor fingers so that the benches simulate in minutes
 extract: netlist layout
