@@ -356,10 +356,12 @@ four crossings of supply and temperature.
      - At ss, 85 C, 1.62 V with res and cap low the cascode left saturation at the DC
        point (MC -0.018 V, MCS -0.046 V in band 1).
      - margin
-     - The VG replica's resistor is 1.15 kohm (CS about 20 mV higher), MCB is 2.3 um and
-       the slice switch 120 um. The margins over V_DSsat at the DC point are then at
-       least 0.043 V for MT, 0.025 V for MC and 0.009 V for MCS over the three corners and
-       six crossings, in a scratch operating-point sweep.
+     - The VG replica's resistor is 1.15 kohm (CS about 20 mV higher) and MCB is 2.3 um.
+       The margins over V_DSsat at the DC point are then at least 0.043 V for MT and
+       0.025 V for MC over the three corners and six crossings, in a scratch
+       operating-point sweep of the schematic. The slice cascode MCS keeps -0.010 V at
+       ss, 85 C, 1.62 V in band 1 and stays listed; a 120 um slice switch would give it
+       +0.009 V but did not fit the drawn tail.
      - ``doc/records/crossing.txt`` and the crossing configuration's rows.
    * - T4
      - The filter's corner is mostly the reference diode's 1/gm against the mirror's
