@@ -9,9 +9,6 @@ from pathlib import Path
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 JUNCTION = ("ad", "as", "pd", "ps")
 
-# The kit's model bins stop near 1010 um of total width, so a merged device stays below it
-MAX_WIDTH_UM = 1000.0
-
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.I)
 
@@ -100,17 +97,16 @@ def merge(lines):
 
 
 def emit(key, fingers):
+    """One device for the fingers, multiplied by m, with each finger's width and mean junctions.
+
+    m keeps every finger's own width, so the model's bins and narrow-width terms see what the
+    drawn fingers are, and mult scales the kit's mismatch to the whole gate area.
+    """
     model, drain, gate, source, body, length, width = key
-    per_device = max(1, int(MAX_WIDTH_UM // width))
-    devices = []
-    for start in range(0, len(fingers), per_device):
-        chunk = fingers[start:start + per_device]
-        sums = {name: sum(params.get(name, 0.0) for _, params in chunk) for name in JUNCTION}
-        count = len(chunk)
-        devices.append(
-            f"{chunk[0][0]} {drain} {gate} {source} {body} {model} l={number(length)} w={number(width * count)} "
-            f"nf={count} " + " ".join(f"{name}={number(sums[name])}" for name in JUNCTION))
-    return devices
+    count = len(fingers)
+    means = {name: sum(params.get(name, 0.0) for _, params in fingers) / count for name in JUNCTION}
+    return [f"{fingers[0][0]} {drain} {gate} {source} {body} {model} l={number(length)} w={number(width)} "
+            + " ".join(f"{name}={number(means[name])}" for name in JUNCTION) + f" m={count} mult={count}"]
 
 
 def main(argv=None):

@@ -35,7 +35,7 @@ def devices(path):
 
 
 def test_two_fingers_become_one_device(tmp_path):
-    log("two 5 um fingers, the second with drain and source swapped, merge into 10 um with nf = 2")
+    log("two 5 um fingers, the second with drain and source swapped, merge into one 5 um device with m = 2")
     done, target = run(tmp_path, f""".subckt core a g s VSS
 X1 a g s VSS {NFET} ad=1 pd=2 as=3 ps=4 w=5 l=0.15
 X2 s g a VSS {NFET} ad=10 pd=20 as=30 ps=40 w=5 l=0.15
@@ -46,9 +46,10 @@ C1 a VSS 1f
     found = devices(target)
     assert list(found) == [("a", "g", "s", "VSS")]
     merged = found[("a", "g", "s", "VSS")]
-    assert merged["w"] == 10 and merged["nf"] == 2 and merged["l"] == 0.15
-    assert merged["ad"] == 31 and merged["as"] == 13
-    assert merged["pd"] == 42 and merged["ps"] == 24
+    assert merged["w"] == 5 and merged["m"] == 2 and merged["mult"] == 2 and merged["l"] == 0.15
+    assert "nf" not in merged
+    assert merged["ad"] == 15.5 and merged["as"] == 6.5
+    assert merged["pd"] == 21 and merged["ps"] == 12
     assert "C1 a VSS 1f" in target.read_text()
 
 
@@ -65,13 +66,14 @@ X3 a g s VSS {NFET} ad=1 pd=1 as=1 ps=1 w=5 l=0.5
     assert text.count(NFET) == 3
 
 
-def test_wide_groups_are_split_below_the_model_bins(tmp_path):
-    log("250 fingers of 5 um become devices of at most 1000 um")
+def test_many_fingers_keep_their_own_width(tmp_path):
+    log("250 fingers of 5 um become one 5 um device with m = 250, so the model's bins see 5 um")
     fingers = "\n".join(f"X{index} d g s VSS {NFET} ad=1 pd=1 as=1 ps=1 w=5 l=0.15" for index in range(250))
     done, target = run(tmp_path, f".subckt core d g s VSS\n{fingers}\n.ends\n")
     assert done.returncode == 0, done.stderr
-    widths = sorted(float(line.split("w=")[1].split()[0]) for line in target.read_text().splitlines() if NFET in line)
-    assert widths == [250.0, 1000.0]
+    found = devices(target)
+    assert found[("d", "g", "s", "VSS")]["w"] == 5
+    assert found[("d", "g", "s", "VSS")]["m"] == 250
 
 
 def test_missing_file_fails(tmp_path):

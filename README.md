@@ -177,15 +177,19 @@ The fm bench measures how the tail current's noise at 1 MHz offset frequency-mod
 
 ## Records
 
-The records outside CI are in `doc/records/`, each with the command that made it. All are from the schematic.
+The records outside CI are in `doc/records/`, each with the command that made it and the netlists it simulated.
 
 | Record | What it shows | Result |
 |---|---|---|
-| `noise.txt` | the divider sweep at tt and ss_cold | the table above |
-| `crossing.txt` | band 1, VTUNE 1.6 V at tt, ss_cold and ff_hot: the pair's g_m and g_ds, the tail's and cascode's V_DS margins and the on device's V_DS at the trough | at ss_cold, 1.62 V: g_m 37.3 mS, g_ds 1.64 mS, V_DS 0.146 V at the trough; the tail device sits at the edge of saturation at ff_hot (margin −0.01 V) |
-| `enable.txt` | a kick 200 ns before EN, then 20 µs after EN with the varactor gate and the frequency | no swing before EN; 50 ns after EN the gates sit 39 mV below VREF and the carrier is 10 MHz low; from 250 ns after EN it is within 0.1 MHz of its final 2.3435 GHz, with no drift to 20 µs |
-| `powerup.txt` | IREF from 0 to 100 µA at 1.98 V, VTUNE 1.6 V, band 1, over 0.3 ms, with vmax and its device | vmax equals the supply at every corner |
-| `supply_step.txt` | a 10 mV step of VDD at 1.5 µs | 0.83 MHz within 40 ns, 0.17 MHz after 0.8 µs |
+| `noise.txt` | the divider sweep at tt and ss_cold (schematic, before the core was drawn) | the table above |
+| `crossing.txt` | band 1, VTUNE 1.6 V at tt, ss_cold and ff_hot: the pair's g_m and g_ds, the tail's and cascode's V_DS margins and the on device's V_DS at the trough (schematic, which it needs for the device probes) | at ss_cold: g_m 36.0 mS, g_ds 1.64 mS, V_DS 0.130 V at the trough; margins over V_DSsat of at least 0.045 V for the tail and 0.088 V for the cascode |
+| `crossings_loopgain.txt`, `crossings_tail.txt`, `crossings_osc.txt` | the crossing configuration's benches at its six corners (schematic, before the core was drawn) | every row met: loop gain at least 1.71, filter corner at least 317 kHz, the bottom of the low band 2.2252 to 2.3421 GHz, the top of the high band 2.5643 to 2.6634 GHz, swing at least 538 mV, vmax at most 1.9776 V |
+| `powerup.txt` | IREF from 0 to 100 µA at 1.98 V, VTUNE 1.6 V, band 1, over 0.3 ms at every corner, with vmax and its device and the time until CT settles | CT within 1 % of its fall 2.3 to 2.7 µs after IREF; vmax equals the supply |
+| `tank_capacitance.txt` | the extracted wiring capacitance of the tank and bottom-plate nodes against the estimates they replace | see below |
+| `enable.txt` | a kick 200 ns before EN, then 20 µs after EN with the varactor gate and the frequency (first circuit, not rerun) | no swing before EN; from 250 ns after EN the carrier is within 0.1 MHz of its final value |
+| `supply_step.txt` | a 10 mV step of VDD at 1.5 µs (first circuit, not rerun) | 0.83 MHz within 40 ns, 0.17 MHz after 0.8 µs |
+
+The tank capacitance record shows where the drawn core differs from the capacitance plan. Each tank node carries about 880 fF of wiring in all, against the 50 fF that the schematic estimated. Most of it lies in parallel with the coupling MIMs (307 fF from TP to the varactor gate and 247 fF to kt_fixed's gate), because Magic counts metal4 over metal3 inside each MIM as wiring, which raises every MIM by about 4 %. The rest is the pair's drain to CS (76 fF) and to the opposite gate (68 fF), the tank rails over VREF's capacitor (66 fF), and 41 fF to VSS. The bottom plates of Cc carry 62 fF to VSS against the 280 fF estimated, and those of kt_fixed 150 fF against 280 fF. The extracted tank is therefore heavier than the schematic, and the bands sat about 2.8 % lower, which the smaller MOS capacitor of kt_fixed (370 µm in place of 470 µm) took back.
 
 ## Status
 

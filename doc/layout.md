@@ -224,6 +224,6 @@ kt_core is 312.0 µm wide and 883.5 µm tall, from (−156.0, −222.5) to (156.
 
 The core is signed off alone by `signoff run signoff/kt_core.toml`: Magic's and KLayout's DRC, LVS against the schematic (74 devices after parallel merging, 11 ports), extraction with capacitance only (about 20.4 pF of wiring in all), and the core's start-up loop gain with the inductor model and the buffer as its load. `doc/plots/kt_core_layout.png` shows the whole core.
 
-Magic's extraction keeps every transistor finger apart (about 2,500 of them), which makes a transient of the extracted core several times slower than the schematic's. `make extract` therefore merges the parallel fingers of equal length, width and nets into one device with their widths and junction areas summed (`scripts/merge_fingers.py`, at most 1000 µm of width a device because of the model's bins), gives the flattened nets their schematic names back (`xvar_ga` becomes `xvar.ga`), and the models configuration simulates that netlist. The parasitic capacitors are kept unchanged.
+Magic's extraction keeps every transistor finger apart (about 2,500 of them), which makes a transient of the extracted core several times slower than the schematic's. `make extract` therefore merges the parallel fingers of equal length, width and nets into one device of one finger's width, multiplied by m (`scripts/merge_fingers.py`), so that the model's bins and narrow-width terms still see the drawn fingers and mult scales the mismatch to the whole gate. It also gives the flattened nets their schematic names back (`xvar_ga` becomes `xvar.ga`), and the models configuration simulates that netlist. The parasitic capacitors are kept unchanged.
 
 `python3 -m measure.tank_capacitance build/extracted/kt_core.spice` prints the extracted wiring capacitance of each tank node and of the bottom-plate nodes against the estimates that the schematic carried before the core was drawn. Its record is `doc/records/tank_capacitance.txt`.
