@@ -9,8 +9,8 @@ reviewed the same way, by hand calculation only (V1 to V6). The first circuit's 
 read again (K1 to K8), and the revision that answered them was reviewed by a reader with
 no part in it (T1 to T6). Each finding is listed with
 its failing case, its severity, the fix or the reason for none, and the test or run
-that covers it. Figures come from the schematic netlists at the run named; nothing here
-is from an extracted layout yet.
+that covers it. Figures come from the netlists of the run named, which says whether they are the
+schematic or the extracted core.
 
 Severity is *blocks* (a row of the specification fails), *margin* (a figure loses
 margin) or *minor*.
@@ -53,10 +53,10 @@ Review of the plan
    * - R4
      - The capacitance budget left out bottom plates, the real pair and wiring.
      - blocks
-     - Every MIM bottom plate and the wiring are explicit estimated capacitors in the
-       schematics.
-     - f_high_ghz row at every corner. The sum of each tank node's extracted
-       capacitance comes with the drawn core and is not built yet (pending).
+     - Every MIM bottom plate and the wiring were explicit estimated capacitors in the
+       schematics until the core was drawn. The extracted core now carries them.
+     - f_high_ghz row at every corner on the extracted core; ``doc/records/tank_capacitance.txt``
+       sets each tank node's extracted wiring against the estimates it replaced.
    * - R5
      - The varactor's depletion region makes the frequency rise from VTUNE 0.2 V to a
        knee before it falls.
@@ -130,9 +130,10 @@ Review of the plan
    * - R15
      - Cc has no quiet side for its bottom plate.
      - margin
-     - The plates face the gate, and every plate is an explicit estimate (4 %).
-     - Tuning bench on the schematic; the extracted-capacitance record comes with the
-       drawn core (pending).
+     - The plates face the gate. Each plate was an explicit estimate (4 %) until the
+       core was drawn, and the extracted layout now carries it.
+     - Tuning bench on the extracted core; ``doc/records/tank_capacitance.txt`` (the
+       bottom plates of Cc carry 62 fF to VSS, against 280 fF estimated).
    * - R16
      - The R_b FM estimate missed the second gate node and the resistor's own capacitance.
      - minor
