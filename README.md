@@ -149,9 +149,11 @@ You need the sign-off command `signoff` (installed on the project's machines), n
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics, runs the osc bench at typical (band 1, VTUNE 0.9 V) and prints frequency, swing and start-up, and plots the output spectrum into `doc/plots/spectrum_tt.png` |
-| `make layout` | draws the layout blocks with Magic into `build/layout/` (see Layout) |
+| `make layout` | draws the layout blocks and the core with Magic into `build/layout/` (see Layout) |
+| `make extract` | extracts the drawn core with `signoff extract` and merges its fingers into `build/extracted/kt_core.merged.spice`, the netlist that the benches simulate |
+| `make layout-plot` | plots the core's layout into `doc/plots/kt_core_layout.png` (needs `PYTHON_EXE` with the klayout module) |
 | `make test` | runs the tests in `tests/`, then `signoff run` on every configuration in `signoff/` |
-| `make records` | runs the records outside CI into `doc/records/` (divider sweep, enable, power-up, supply step, crossing) |
+| `make records` | runs the records outside CI into `doc/records/` (divider sweep, enable, power-up, supply step, crossing, and the crossing configuration's benches) |
 
 The sign-off's last line is its verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -193,4 +195,4 @@ The tank capacitance record shows where the drawn core differs from the capacita
 
 ## Status
 
-The open items are in `signoff/pending`, which CI prints: the two frequency rows above, the model and its rows, the drawn core with its DRC, LVS and extracted simulation, the datasheet, the model and layout faults, and the crossing runs. One circuit fault is planted (`tests/faults/divider_sizes_swapped.patch`, the divider's two sizes exchanged), and the sign-off must see the loop_gain row fail with it. Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.
+The open items are in `signoff/pending`, which CI prints: the tail's FM term at tt and in band 1 at ss_cold, the model with its rows and its fault, the datasheet, and three items of the project's own (the slice cascode's headroom at one crossing, the loop gain when hot, and the untested measurements inside the decks). Two faults are planted, each a patch applied to a copy: the divider's two sizes exchanged (`tests/faults/divider_sizes_swapped.patch`, which the loop_gain row must catch), and the via4 arrays of the tank rails left out of the core's layout (`tests/faults/tp_rail_vias_dropped.patch`, which LVS must catch). Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.
