@@ -3,25 +3,6 @@
 source [file join [file dirname [info script]] common.tcl]
 start_block kt_fixed {TP TN VDD VSS}
 
-# Contact a snake resistor's head from locali to metal1
-# The generator leaves the heads of a snake without metal, so the cut and
-# the metal1 strip of its straight resistor are painted here.
-proc head_contact {x y1} {
-    rect mcon [expr {$x - 0.095}] [expr {$y1 + 0.085}] [expr {$x + 0.095}] [expr {$y1 + 2.07}]
-    rect metal1 [expr {$x - 0.125}] [expr {$y1 + 0.025}] [expr {$x + 0.125}] [expr {$y1 + 2.13}]
-}
-
-# Stack vias from metal1 up to the named metal at (x, y)
-proc via_stack {x y top} {
-    set levels {metal1 via1 metal2 via2 metal3 via3 metal4}
-    set last [lsearch -exact $levels $top]
-    for {set i 0} {$i <= $last} {incr i} {
-        set layer [lindex $levels $i]
-        set half [expr {[string match via* $layer] ? 0.25 : 0.35}]
-        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
 # Capacitor array geometry
 # Each side has two rows of 37 gates of 5 um at L = 0.5, centred at
 # x = 32.21 on the right (side B) and mirrored on the left (side A). The
