@@ -18,7 +18,7 @@ set core_bottom -222.5
 set core_top 661.0
 
 # Place the blocks and RCM
-set rcm [make_device res_high_po_5p73 {l 1.42 guard 0}]
+set rcm [make_device res_high_po_5p73 {l 1.15 guard 0}]
 place kt_tail TAIL 0 $y_tail
 place kt_pair PAIR 0 $y_pair
 place kt_band BAND 0 $y_band

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {VCO core} 0 -640 0 0 0.5 0.5 {}
-T {153 ohm, drain peak 1.95 V at
-res low, 85 C, high band} 970 280 0 1 0.25 0.25 {}
+T {about 125 ohm: CT keeps the pair out of deep triode
+at 1.62 V, drain peak 1.94 V at ff_hot, high band} 970 280 0 1 0.25 0.25 {}
 N 0 -400 220 -400 {lab=TP}
 N 220 -400 460 -400 {lab=TP}
 N 460 -400 720 -400 {lab=TP}
@@ -71,7 +71,7 @@ C {devices/iopin.sym} 0 600 0 1 {name=p10 lab=VDD}
 C {devices/iopin.sym} 0 660 0 1 {name=p11 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 230 2 0 {name=RCM
 W=5.73
-L=1.42
+L=1.15
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -45,8 +45,7 @@ T {400 uA, charges the pair's
 gates within 50 ns of EN} 3440 140 0 0 0.25 0.25 {}
 T {the pair's current density,
 so VG tracks its VGS} 3440 300 0 0 0.25 0.25 {}
-T {1.15 kohm, puts CS near 0.42 V,
-which the tail and cascode share} 3440 580 0 0 0.25 0.25 {}
+T {1.0 kohm, puts CS near 0.4 V} 3440 580 0 0 0.25 0.25 {}
 T {turns the pair off
 while EN is low} 3680 470 0 0 0.25 0.25 {}
 T {100 uA into the
@@ -669,7 +668,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 3420 500 0 0 {name=RREP
 W=1.41
-L=3.6
+L=3.13
 model=res_high_po
 spiceprefix=X
 mult=1}
