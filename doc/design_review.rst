@@ -357,12 +357,13 @@ four crossings of supply and temperature.
      - At ss, 85 C, 1.62 V with res and cap low the cascode left saturation at the DC
        point (MC -0.018 V, MCS -0.046 V in band 1).
      - margin
-     - The VG replica's resistor is 1.15 kohm (CS about 20 mV higher) and MCB is 2.3 um.
-       The margins over V_DSsat at the DC point are then at least 0.043 V for MT and
-       0.025 V for MC over the three corners and six crossings, in a scratch
-       operating-point sweep of the schematic. The slice cascode MCS keeps -0.010 V at
-       ss, 85 C, 1.62 V in band 1 and stays listed; a 120 um slice switch would give it
-       +0.009 V but did not fit the drawn tail.
+     - MCB is 2.3 um, which shares the headroom between the tail and the cascode. A VG
+       replica of 1.15 kohm gave the cascode 0.025 V more, but on the extracted core it
+       pushed the pair into triode at 1.62 V (pushing 64 MHz/V at ss_cold), so the
+       replica is back at 1.0 kohm. At the DC point (schematic) the margins over V_DSsat
+       are then at least 0.038 V for MT over the three corners and the hot crossings,
+       and at ss, 85 C, 1.62 V in band 1 the cascode MC keeps 0.000 V and the slice
+       cascode MCS -0.031 V. That case stays listed.
      - ``doc/records/crossing.txt`` and the crossing configuration's rows.
    * - T4
      - The filter's corner is mostly the reference diode's 1/gm against the mirror's
