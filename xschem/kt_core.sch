@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {VCO core} 0 -640 0 0 0.5 0.5 {}
-T {about 125 ohm: CT keeps the pair out of deep triode
+T {139 ohm at tt: CT keeps the pair out of deep triode
 at 1.62 V, drain peak 1.94 V at ff_hot, high band} 970 280 0 1 0.25 0.25 {}
 N 0 -400 220 -400 {lab=TP}
 N 220 -400 460 -400 {lab=TP}

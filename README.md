@@ -7,7 +7,7 @@ The core (pair, divider, varactors with their coupling capacitors, band bank, fi
 ## Block diagram
 
 ```
-   VDD ──RCM 153 Ω──┬── CT
+   VDD ──RCM 139 Ω──┬── CT
                     │
         ┌──── kt_ind: 2.0 nH differential, Q 10 at 2.44 GHz ────┐
         TP                                                      TN
