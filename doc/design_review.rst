@@ -40,7 +40,7 @@ Review of the plan
      - At ff, 85 C, high band, R_p reaches about 380 ohm and the drain peaks above 1.98 V;
        raising R_CM instead puts the pair in triode at ss, -40 C.
      - blocks
-     - BAND = 0 switches off a fifth of the tail; R_CM is 153 ohm.
+     - BAND = 0 switches off a fifth of the tail; R_CM is 139 ohm at tt, lowered from 153 ohm so that the pair keeps out of deep triode at 1.62 V (note on pushing at the lowest supply).
      - vmax_v row at ff_hot, band 0, VTUNE 0.2 V; record ``doc/records/crossing.txt``
        prints the on device's V_DS at the trough at band 1, VTUNE 1.6 V (0.146 V at
        ss_cold).

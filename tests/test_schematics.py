@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 XSCHEM_DIR = ROOT / "xschem"
-FAULT_PATCH = ROOT / "tests" / "faults" / "divider_sizes_swapped.patch"
+FAULT_PATCH = ROOT / "tests" / "faults" / "buffer_load_width_slip.patch"
 KIT_DIR = (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / os.environ.get("PDK", "sky130A")
            / "libs.tech" / "xschem")
 TOP_BLOCKS = ["kt_core", "kt_buffer"]
@@ -483,7 +483,7 @@ def test_netlist_fails_on_missing_schematic(tmp_path):
 
 # Check the planted fault
 
-def test_fault_patch_exchanges_divider_sizes(netlists, tmp_path):
+def test_fault_patch_widens_the_buffer_loads(netlists, tmp_path):
     header = FAULT_PATCH.read_text().splitlines()[0]
     assert header.startswith("Deliberate test bug")
 
@@ -495,22 +495,20 @@ def test_fault_patch_exchanges_divider_sizes(netlists, tmp_path):
     log(f"patch: exit {result.returncode}, {result.stdout.strip()}")
     assert result.returncode == 0, result.stderr
     run_netlist(tree / "xschem", tmp_path / "out")
-    patched = read_netlist(tmp_path / "out" / "kt_core.spice")
+    patched = {}
+    for top in TOP_BLOCKS:
+        patched.update(read_netlist(tmp_path / "out" / f"{top}.spice"))
 
-    # Check that only the divider sizes moved
+    # Check that only the widths of the two buffer loads moved
     clean = netlists["cells"]
-    sizes = {"XC1A": "10.2", "XC1B": "10.2", "XC2A": "27", "XC2B": "27"}
     for cell, contents in clean.items():
-        if cell not in patched:
-            continue
         for name, tokens in contents["instances"].items():
             new_tokens = patched[cell]["instances"][name]
-            if cell == "kt_pair" and name in sizes:
+            if cell == "kt_buffer" and name in ("XRLA", "XRLB"):
                 params = named_parameters(new_tokens)
                 old = named_parameters(tokens)
-                log(f"{name}: W {old['W']} -> {params['W']}, L {old['L']} -> {params['L']}")
-                assert params["W"] == params["L"] == sizes[name]
-                assert old["W"] != sizes[name]
-                assert [t for t in new_tokens if "=" not in t] == [t for t in tokens if "=" not in t]
+                log(f"{name}: W {old['W']} -> {params['W']}")
+                assert (old["W"], params["W"]) == ("1.41", "14.1")
+                assert params["L"] == old["L"]
             else:
                 assert new_tokens == tokens, f"{cell}.{name} changed"

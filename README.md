@@ -195,4 +195,4 @@ The tank capacitance record shows where the drawn core differs from the capacita
 
 ## Status
 
-The open items are in `signoff/pending`, which CI prints: the tail's FM term at tt and in band 1 at ss_cold, the model with its rows and its fault, the datasheet, and three items of the project's own (the slice cascode's headroom at one crossing, the loop gain when hot, and the untested measurements inside the decks). Two faults are planted, each a patch applied to a copy: the divider's two sizes exchanged (`tests/faults/divider_sizes_swapped.patch`, which the loop_gain row must catch), and the via4 arrays of the tank rails left out of the core's layout (`tests/faults/tp_rail_vias_dropped.patch`, which LVS must catch). Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.
+The open items are in `signoff/pending`, which CI prints: the tail's FM term at tt and in band 1 at ss_cold, the model with its rows and its fault, the datasheet, and three items of the project's own (the slice cascode's headroom at one crossing, the loop gain when hot, and the untested measurements inside the decks). Two faults are planted, each a patch applied to a copy: the width of the buffer's two load resistors typed ten times too wide (`tests/faults/buffer_load_width_slip.patch`, which the swing_mv row must catch on the schematic buffer), and the via4 arrays of the tank rails left out of the core's layout (`tests/faults/tp_rail_vias_dropped.patch`, which LVS must catch). Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.
