@@ -13,7 +13,7 @@ The core (pair, divider, varactors with their coupling capacitors, band bank, fi
         TP                                                      TN
         ├── kt_varactor: Cc 6.96 pF ─ pfet (S, D, n-well on VTUNE) ─ Cc ┤  gates on VREF through 1 kΩ
         ├── kt_band:     C_b 0.50 pF ─ nfet switch on BAND ─ C_b ───────┤  off bias from CT
-        ├── kt_fixed:    CX 5.6 pF ─ nfet MOS capacitor (gate at 0.78 VDD) per node, 1.43 pF in series
+        ├── kt_fixed:    CX 5.6 pF ─ nfet MOS capacitor (gate at 0.78 VDD) per node, about 1.1 pF in series
         ├── kt_pair:     M1, M2 300 µm; C1 1.46 pF to the opposite gate, C2 to VSS; R_g 5 kΩ from VG
         │                keeper nfet from CT to CS, on while EN is low
         │   kt_tail:     long-channel IREF mirror (L 7.5 µm), RC filter in its gates, filtered cascode bias,
@@ -23,63 +23,67 @@ The core (pair, divider, varactors with their coupling capacitors, band bank, fi
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is extracted yet), from `signoff sim` of the bench named, at the corners of the specification: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot (ff, 1.98 V, 85 °C, res and cap low). Where a row holds at several points, the worst is given.
+The rows of the specification that name extracted transistors are judged on the extracted core (`make extract`, fingers merged) with the inductor model attached and the buffer's schematic. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 3bc2128, at the corners of the specification: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot (ff, 1.98 V, 85 °C, res and cap low). Where a row holds at several points, the worst is given.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| function_typical | 2.2 to 2.7 GHz | 2.347 GHz (band 1), 2.469 GHz (band 0) | tt, VTUNE 0.9 V | osc | met |
-| function_corners | 2.2 to 2.7 GHz | 2.1986 GHz | ss_cold, band 1, VTUNE 1.6 V | osc | unmet, pending |
-| startup_ns | at most 1000 ns | 58.1 ns | ss_cold, band 1, VTUNE 1.6 V | osc | met |
-| spur_dbc | at most −40 dBc | −89.4 dBc | ff_hot, band 1, VTUNE 1.6 V | osc | met |
-| startup_ns_mismatch, spur_dbc_mismatch | as above, 10 samples a band | 46.5 ns, −89.4 dBc (20 samples) | tt, VTUNE 0.9 V | osc | met |
-| loop_gain | at least 2 | 2.34 | ss_cold, band 0, VTUNE 0.2 V | loopgain | met |
-| modes | exactly 1 | 1 | every corner | loopgain | met |
-| f_low_ghz | at most 2.36 GHz | 2.3637 GHz | ff_hot | tuning | unmet, pending |
-| f_high_ghz | at least 2.50 GHz | 2.5205 GHz | ss_cold | tuning | met |
-| overlap_mhz | at least 20 MHz | 56.7 MHz | ss_cold | tuning | met |
-| swing_mv | at least 300 mV | 637 mV | ss_cold, band 0, VTUNE 0.2 V | osc | met |
-| idd_ma | at most 8 mA at tt | 6.76 mA | tt, band 1 | osc | met |
-| pushing_mhz_per_v | at most 30 MHz/V | 29.1 MHz/V | ff_hot, band 1 | pushing | met |
+| function_typical | 2.2 to 2.7 GHz | 2.3622 GHz (band 1), 2.4853 GHz (band 0) | tt, VTUNE 0.9 V | osc | met |
+| function_corners | 2.2 to 2.7 GHz | 2.2522 GHz | ss_cold, band 1, VTUNE 1.6 V | osc | met |
+| startup_ns | at most 1000 ns | 74.4 ns | ss_cold, band 1, VTUNE 1.6 V | osc | met |
+| spur_dbc | at most −40 dBc | −89.8 dBc | ff_hot, band 1, VTUNE 0.2 V | osc | met |
+| startup_ns_mismatch, spur_dbc_mismatch | as above, 10 samples a band | 67.7 ns, −89.1 dBc (20 samples) | tt, VTUNE 0.9 V | osc | met |
+| loop_gain | at least 2 | 2.47 (band 0, VTUNE 1.6 V) | ss_cold | loopgain | met |
+| modes | exactly 1 | 1 | every corner, band and VTUNE end | loopgain | met |
+| f_low_ghz | at most 2.36 GHz | 2.3330 GHz | ff_hot | tuning | met |
+| f_high_ghz | at least 2.50 GHz | 2.5952 GHz | ss_cold | tuning | met |
+| overlap_mhz | at least 20 MHz | 58.2 MHz | ss_cold | tuning | met |
+| swing_mv | at least 300 mV | 744 mV | ff_hot, band 0, VTUNE 1.6 V | osc | met |
+| idd_ma | at most 8 mA at tt | 6.77 mA | tt, band 1, VTUNE 0.2 V | osc | met |
+| pushing_mhz_per_v | at most 30 MHz/V | 20.0 MHz/V | ss_cold, band 1 | pushing | met |
 | vmax_v | at most 1.98 V at 1.98 V | 1.9774 V (the EN pin against the substrate) | ss_cold, 1.98 V | osc | met |
-| filter_corner_khz | at least 300 kHz | 334 kHz | ss_cold | tail | met |
+| filter_corner_khz | at least 300 kHz | 325 kHz | ff_hot | tail | met |
 | pn_1mhz_dbc | at most −114 dBc/Hz | not built | | model | pending |
 | freq_error_pct | at most 1 % | not built | | model | pending |
-| f_db (stretch) | at most 3 dB at tt | 5.03 dB | tt, band 0, VTUNE 0.9 V | noise | printed, unmet |
+| f_db (stretch) | at most 3 dB at tt | 4.97 dB | tt, band 0, VTUNE 0.9 V | noise | printed, unmet |
 | pn_1mhz_dbc_stretch | at most −119 dBc/Hz | not built | | model | printed |
 
-Other figures of the same runs:
+Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Band 1 (low band), VTUNE 1.6 to 0.2 V | 2.279 to 2.465 GHz | 2.198 to 2.372 GHz | 2.364 to 2.543 GHz | tuning |
-| Band 0 (high band), VTUNE 1.6 to 0.2 V | 2.391 to 2.608 GHz | 2.315 to 2.521 GHz | 2.472 to 2.681 GHz | tuning |
-| Knee of the tuning curve (knee_v) | 0.3 V | 0.5 V | 0.2 V | tuning |
-| Peak KVCO | 347 MHz/V | 411 MHz/V | 306 MHz/V | tuning |
-| Tail transconductance | 36.4 mS | 43.8 mS | 29.5 mS | tail |
-| Tail current noise at 1 MHz, band 1 | 430 pA/√Hz | 391 pA/√Hz | 518 pA/√Hz | tail |
-| Varactor gate per volt of CT at 1 MHz | 0.128 | 0.147 | 0.110 | tail |
+| Band 1 (low band), VTUNE 1.6 to 0.2 V | 2.2917 to 2.4800 GHz | 2.2522 to 2.4342 GHz | 2.3330 to 2.5046 GHz | tuning |
+| Band 0 (high band), VTUNE 1.6 to 0.2 V | 2.4044 to 2.6248 GHz | 2.3760 to 2.5952 GHz | 2.4376 to 2.6362 GHz | tuning |
+| Knee of the tuning curve (knee_v) | 0.2 V | 0.5 V | 0.2 V | tuning |
+| Peak KVCO | 339 MHz/V | 404 MHz/V | 287 MHz/V | tuning |
+| Tail transconductance, band 1 | 43.0 mS | 49.9 mS | 38.6 mS | tail |
+| Tail current noise at 1 MHz, band 1 | 100 pA/√Hz | 96 pA/√Hz | 105 pA/√Hz | tail |
+| Varactor gate per volt of CT at 1 MHz | 0.134 | 0.153 | 0.116 | tail |
 | Start-up loop gain, EN low (loop_gain_off) | below 0.001 | below 0.001 | below 0.001 | loopgain |
 
-The FM figures come from the schematic, from `signoff sim signoff/kobold_tank.toml fm --corner CORNER --at band=0,1` at VTUNE 0.9 V. The fm bench has no row yet.
+signoff's own table calls these rows met "on the schematic" because the buffer is still simulated from its schematic. The core is the extracted one, as its log notes.
 
-| FM figure at VTUNE 0.9 V | Band | tt | ss_cold | ff_hot |
+The project's own rows:
+
+| Row | Bound | Worst figure | Where | Bench | Status |
+|---|---|---|---|---|---|
+| fm_tail_dbc (`kobold_tank.toml`) | at most −124 dBc/Hz, the plan's budget | −121.4 dBc/Hz | tt, band 0, VTUNE 0.9 V | fm | unmet, pending |
+| core_loop_gain (`kt_core.toml`, locked) | at least 2 | CORELG | ss_cold | loopgain on kt_core | met |
+| crossing rows (`kt_crossings.toml`) | see below | see below | the six crossings | loopgain, tail, osc | met |
+
+The FM figures at VTUNE 0.9 V:
+
+| FM figure | Band | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Carrier (carrier_ghz) | 0 | 2.4685 GHz | 2.4615 GHz | 2.5109 GHz |
-| | 1 | 2.3471 GHz | 2.3217 GHz | 2.3979 GHz |
-| Tail current noise at 1 MHz (tail_noise_pa) | 0 | 345 pA/√Hz | 316 pA/√Hz | 411 pA/√Hz |
-| | 1 | 430 pA/√Hz | 391 pA/√Hz | 518 pA/√Hz |
-| Deviation for 45 µA at 1 MHz (deviation_khz) | 0 | 439.9 kHz | 409.5 kHz | 368.2 kHz |
-| | 1 | 303.7 kHz | 643.7 kHz | 230.1 kHz |
-| FM sensitivity at 1 MHz (df_di_1mhz_mhz_per_ma) | 0 | 9.78 MHz/mA | 9.10 MHz/mA | 8.18 MHz/mA |
-| | 1 | 6.75 MHz/mA | 14.31 MHz/mA | 5.11 MHz/mA |
-| Phase lag of the FM behind the tail current | 0 | 37° | 102° | 18° |
-| | 1 | 46° | 153° | 24° |
-| Tail FM term of the phase noise at 1 MHz (fm_tail_dbc) | 0 | −112.5 dBc/Hz | −113.8 dBc/Hz | −112.5 dBc/Hz |
-| | 1 | −113.8 dBc/Hz | −108.1 dBc/Hz | −114.6 dBc/Hz |
+| Tail current noise at 1 MHz (tail_noise_pa) | 0 | 78 pA/√Hz | 75 pA/√Hz | 82 pA/√Hz |
+| | 1 | 100 pA/√Hz | 96 pA/√Hz | 105 pA/√Hz |
+| FM sensitivity at 1 MHz (df_di_1mhz_mhz_per_ma) | 0 | 15.4 MHz/mA | 8.5 MHz/mA | 12.1 MHz/mA |
+| | 1 | 11.5 MHz/mA | 10.6 MHz/mA | 8.3 MHz/mA |
+| Tail FM term at 1 MHz (fm_tail_dbc) | 0 | −121.4 dBc/Hz | −126.9 dBc/Hz | −123.1 dBc/Hz |
+| | 1 | −121.8 dBc/Hz | −122.9 dBc/Hz | −124.2 dBc/Hz |
 
-Five of the six tail FM terms lie above the −114 dBc/Hz that the specification allows for the whole phase noise at 1 MHz, and the worst is −108.1 dBc/Hz in band 1 at ss_cold. The reference diode (xmr) and the filter resistor (xrf) give 72 to 84 % of the tail's noise power, and xmn2, the nfet that feeds the pfet mirror of the cascode bias, most of the rest at ff_hot. At ss_cold the FM lags the tail current by more than 90°, so its in-phase part has the opposite sign from that at tt and ff_hot.
+The tail's noise at 1 MHz fell by 12 to 14 dB from the first circuit (345 to 518 pA/√Hz), so the tail's FM term now lies 7 dB or more below the −114 dBc/Hz that the specification allows for the whole phase noise. It still misses the plan's own budget of −124 dBc/Hz by up to 2.6 dB, because the carrier's sensitivity to the tail current is 8 to 15 MHz/mA on the extracted core (note on the tail's noise).
 
-The 2.36 to 2.50 GHz coverage and the 2.2 to 2.7 GHz function rows pull the low band's bottom in opposite directions at the two extreme corners, and the MIM-heavy tank spreads by −3.5 % and +3.7 %, which is 0.1 % more than the rows allow. Both misses are a few megahertz and stand in `signoff/pending`. The cure, thin-oxide capacitance in place of part of the fixed MIM, comes with the corners.
+The bands keep their margins from the edges: the bottom of the low band lies between 2.2522 GHz (ss_cold) and 2.3330 GHz (ff_hot), against 2.2 and 2.36 GHz, and the top of the high band between 2.5947 and 2.6363 GHz, against 2.5 and 2.7 GHz (osc bench, VTUNE 1.6 V and 0.2 V).
 
 ## Pins of kt_vco
 
@@ -130,7 +134,7 @@ The pair's noise dominates, and for an ideal pair it grows as γn, so F rises wi
 
 ## Layout
 
-Each block of the core is drawn by a short Magic Tcl script, `layout/BLOCK.tcl`, which calls the kit's device generators with the sizes typed in it and paints its own wires and vias. The few drawing procs that the scripts share are in `layout/common.tcl`. `make layout` runs every script with Magic in batch and writes `build/layout/BLOCK.mag`, with the generated device cells beside it. The build stops when Magic reports an error on its error stream or a script writes no cell. So far kt_pair, kt_band, kt_varactor, kt_fixed and kt_tail are drawn. kt_core will place one subcell per block.
+Each block of the core is drawn by a short Magic Tcl script, `layout/BLOCK.tcl`, which calls the kit's device generators with the sizes typed in it and paints its own wires and vias. The few drawing procs that the scripts share are in `layout/common.tcl`. `make layout` runs every script with Magic in batch and writes `build/layout/BLOCK.mag`, with the generated device cells beside it. The build stops when Magic reports an error on its error stream or a script writes no cell. kt_core places one subcell per block with RCM and paints the tank rails, the centre tap and the wiring between the blocks. `doc/plots/kt_core_layout.png` shows it.
 
 | Block | Size (µm) | Magic DRC | KLayout DRC | LVS |
 |---|---|---|---|---|
@@ -139,8 +143,9 @@ Each block of the core is drawn by a short Magic Tcl script, `layout/BLOCK.tcl`,
 | kt_varactor | 127.0 × 202.0 | 0 errors | 0 errors | match |
 | kt_fixed | 138.0 × 71.6 | 0 errors | 0 errors | match |
 | kt_tail | 298.65 × 453.50 | 0 errors | 0 errors | match |
+| kt_core | 312.0 × 883.5 | 0 errors | 0 errors | match (`signoff run signoff/kt_core.toml`) |
 
-These checks were run on each block alone, outside the sign-off, with `signoff extract` on a scratch configuration whose schematic is the block's netlist without its estimated capacitors. `doc/layout.md` describes each block, its ports and its extracted wiring capacitance.
+The blocks were checked alone, outside the sign-off, with `signoff extract` on a scratch configuration whose schematic is the block's netlist without its estimated capacitors. The core is checked by the sign-off itself. `doc/layout.md` describes each block, its ports and its extracted wiring capacitance.
 
 ## Using the project
 
@@ -159,17 +164,17 @@ The sign-off's last line is its verdict. Only `SIGNOFF PASS` is signed off; `SIG
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The times are for one run on one core of this machine, from the run folders of `signoff sim`.
+Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The times are for one run of the extracted core on one core of this machine, from the run folders of the clean-clone sign-off, where eight runs shared the machine.
 
 | Bench | Analysis | Figures | Runs in a sign-off | Time a run |
 |---|---|---|---|---|
-| osc | 2.1 µs transient from EN (low at 2.0 µs), 4 ps step, seeded noise across the tank | freq_ghz, startup_ns, spur_dbc, drift_mhz, swing_mv, idd_ma, vmax_v | 46 | about 95 s |
-| tuning | 30 transients of 410 ns, VTUNE 0.2 to 1.6 V in 0.1 V steps in each band | f_low_ghz, f_high_ghz, overlap_mhz, knee_v, kvco_peak_mhz_per_v | 3 | about 585 s |
-| pushing | three transients at 1.62, 1.80 and 1.98 V | pushing_mhz_per_v | 6 | about 50 s |
+| osc | 2.1 µs transient from EN (low at 2.0 µs), 4 ps step, seeded noise across the tank | freq_ghz, startup_ns, spur_dbc, drift_mhz, swing_mv, idd_ma, vmax_v | 46 | about 180 s |
+| tuning | 30 transients of 410 ns, VTUNE 0.2 to 1.6 V in 0.1 V steps in each band | f_low_ghz, f_high_ghz, overlap_mhz, knee_v, kvco_peak_mhz_per_v | 3 | about 875 s |
+| pushing | three transients at 1.62, 1.80 and 1.98 V | pushing_mhz_per_v | 6 | about 110 s |
 | loopgain | .ac with EN high, with IREF at zero and with EN low | loop_gain, modes, loop_gain_off | 12 | about 1 s |
 | tail | .ac from IREF to the tail current, .noise at CT | filter_corner_khz, gm_tail_ms | 3 | about 1 s |
 | noise | .ac and .noise over n | f_db | 1 | about 2 s |
-| fm | .ac and .noise at CT with EN high, then a 2.5 µs transient from EN (4 ps step, seeded noise across the tank) with a 45 µA, 1 MHz sine from CS to VSS from 300 ns | tail_noise_pa, df_di_1mhz_mhz_per_ma, fm_tail_dbc, carrier_ghz, deviation_khz | 6 | 105 to 120 s |
+| fm | .ac and .noise at CT with EN high, then a 2.5 µs transient from EN (4 ps step, seeded noise across the tank) with a 45 µA, 1 MHz sine from CS to VSS from 300 ns | tail_noise_pa, df_di_1mhz_mhz_per_ma, fm_tail_dbc, carrier_ghz, deviation_khz | 6 | about 175 s |
 
 A whole `.ci/run` (tests, netlists, the sign-off with its planted fault) took 829 s on this machine's 8 cores, with one ngspice thread a run.
 

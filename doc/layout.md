@@ -74,7 +74,7 @@ The extracted wiring capacitance of the two halves is given below. Magic also pu
 | tank node and VSS | 2.2 | 2.3 |
 | SA and SB | 12.7 | |
 
-The differential admittance between TP and TN was compared at 2.44 GHz and tt, with CT at 0.8 V, in a scratch .ac deck that is not kept in the project. The schematic includes CPA and CPB (20 fF each).
+The figures of this section come from the first drawing, with 47 gates a row, and were not taken again for 37. The differential admittance between TP and TN was compared at 2.44 GHz and tt, with CT at 0.8 V, in a scratch .ac deck that is not kept in the project. The schematic includes CPA and CPB (20 fF each).
 
 | BAND | Netlist | Capacitance (fF) | Q |
 |---|---|---|---|
@@ -120,7 +120,7 @@ The extracted capacitance of the two sides is equal. The gate net sees less capa
 
 kt_fixed is 138.0 µm wide and 71.6 µm tall, from (−69.0, −9.0) to (69.0, 62.6) µm about a point on the axis level with the gate bars between the two rows of each array. The tap implant of its ring reaches 0.125 µm beyond every edge.
 
-CXA and CXB fill the upper part of the block, and TP and TN rise from their top plates to the top edge. Under each CX its MOS capacitor is drawn as two rows of 47 gates of 5 µm at L = 0.5 µm (MFA0 and MFA1, MFB0 and MFB1), and the generator contacts every gate at both ends. The gate pads are joined by bars on metal1, metal2 and metal3, one below, one between and one above the rows, and a metal3 sheet over both rows joins the bars and runs straight up into the bottom plate of CX. Every source and drain stripe has a via to a metal2 band on VSS over its row. The bands run across the whole block and end on the ring at both sides, and over the axis they widen into a plate that reaches down to the ring and up over MBF, because the tank current of one side returns through the other side's array. Side A on the left is the mirror image of side B on the right.
+CXA and CXB fill the upper part of the block, and TP and TN rise from their top plates to the top edge. Under each CX its MOS capacitor is drawn as two rows of 37 gates of 5 µm at L = 0.5 µm (470 µm of gate in the first drawing, 370 µm since the bands were re-centred for the extracted tank) (MFA0 and MFA1, MFB0 and MFB1), and the generator contacts every gate at both ends. The gate pads are joined by bars on metal1, metal2 and metal3, one below, one between and one above the rows, and a metal3 sheet over both rows joins the bars and runs straight up into the bottom plate of CX. Every source and drain stripe has a via to a metal2 band on VSS over its row. The bands run across the whole block and end on the ring at both sides, and over the axis they widen into a plate that reaches down to the ring and up over MBF, because the tank current of one side returns through the other side's array. Side A on the left is the mirror image of side B on the right.
 
 The divider lies on the axis between the two arrays. RGA and RGB lie on their sides between the VSS bands, their BF ends are joined on metal1, and their other ends rise to the gate sheets on metal3. MBF sits above them, with its gate pads joined in a ring of metal1 on BF, and a p-tap strip on each side of it keeps its diffusion within 15 µm of a tap. RT and RB hang above MBF as snakes with both heads at the bottom, where they meet on BF. The VSS end of RB drops to the plate on metal2, and the VDD end of RT goes down to the bottom edge on metal3. A p-tap ring on VSS surrounds the block.
 
@@ -151,7 +151,7 @@ The extracted capacitance of the two sides is equal. The gate net sees 176.6 fF 
 | tank node and VSS | 5.9 | 5.9 |
 | gate net and BF | 0.06 | 0.06 |
 
-The differential admittance between TP and TN was compared at 2.44 GHz and tt, with VDD at 1.8 V and the tank nodes at 0.9 V, in a scratch .ac deck that is not kept in the project. Magic extracts capacitance only, so the Q of the extracted netlist leaves out the resistance of the wiring.
+The figures of this section come from the first drawing, with 47 gates a row, and were not taken again for 37. The differential admittance between TP and TN was compared at 2.44 GHz and tt, with VDD at 1.8 V and the tank nodes at 0.9 V, in a scratch .ac deck that is not kept in the project. Magic extracts capacitance only, so the Q of the extracted netlist leaves out the resistance of the wiring.
 
 | Netlist | Capacitance (fF) | Q |
 |---|---|---|

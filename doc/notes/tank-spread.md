@@ -4,8 +4,10 @@ In the first circuit the bottom of the low band (band 1, VTUNE 1.6 V) was 2.1986
 
 ## Fix
 
-The fixed MIM is replaced by the block kt_fixed. Per tank node, a 5.6 pF MIM couples the tank to the gate of an nfet MOS capacitor (470 by 0.5 µm, source, drain and body on VSS). The gates sit at BF = 0.78 VDD through 2 kΩ each, from a res_high_po divider, so the nfet stays in strong inversion over the whole swing (V_GS from about 1.06 V at the trough at ss_cold to about 1.85 V at the peak at ff_hot) and below 1.98 V. In series the branch is about 1.43 pF, of which most is gate oxide.
+The fixed MIM is replaced by the block kt_fixed. Per tank node, a 5.6 pF MIM couples the tank to the gate of an nfet MOS capacitor (470 by 0.5 µm at first, 370 µm once the bands were re-centred for the extracted tank; source, drain and body on VSS). The gates sit at BF = 0.78 VDD through 2 kΩ each, from a res_high_po divider, so the nfet stays in strong inversion over the whole swing (V_GS from about 1.06 V at the trough at ss_cold to about 1.85 V at the peak at ff_hot) and below 1.98 V. In series the branch was about 1.43 pF at first and is about 1.1 pF now, most of it gate oxide.
 
 Scratch transients on the schematic (0.8 µs, the frequency over 0.5 to 0.8 µs) gave 2.2360, 2.2824 and 2.3330 GHz at the bottom of the low band at ss_cold, tt and ff_hot, a ratio of 1.043, and 2.5759, 2.6123 and 2.6358 GHz at the top of the high band at VTUNE 0.2 V. The tuning bench's figures are in the README.
 
 The fixed capacitor's bias follows VDD, so a higher supply raises its capacitance slightly and lowers the frequency, which offsets part of the tank's positive pushing.
+
+On the extracted core the bottom of the low band lies between 2.2522 GHz (ss_cold) and 2.3330 GHz (ff_hot), a ratio of 1.036, and the top of the high band between 2.5952 and 2.6362 GHz (tuning bench, clean-clone sign-off).
