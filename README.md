@@ -67,7 +67,7 @@ The project's own rows:
 | Row | Bound | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
 | fm_tail_dbc (`kobold_tank.toml`) | at most −124 dBc/Hz, the plan's budget | −121.4 dBc/Hz | tt, band 0, VTUNE 0.9 V | fm | unmet, pending |
-| core_loop_gain (`kt_core.toml`, locked) | at least 2 | CORELG | ss_cold | loopgain on kt_core | met |
+| core_loop_gain (`kt_core.toml`, locked) | at least 2 | 2.47 (band 0, VTUNE 1.6 V) | ss_cold | loopgain on kt_core | met |
 | crossing rows (`kt_crossings.toml`) | see below | see below | the six crossings | loopgain, tail, osc | met |
 
 The FM figures at VTUNE 0.9 V:
