@@ -68,7 +68,10 @@ The project's own rows:
 |---|---|---|---|---|---|
 | fm_tail_dbc (`kobold_tank.toml`) | at most −124 dBc/Hz, the plan's budget | −121.4 dBc/Hz | tt, band 0, VTUNE 0.9 V | fm | unmet, pending |
 | core_loop_gain (`kt_core.toml`, locked) | at least 2 | 2.47 (band 0, VTUNE 1.6 V) | ss_cold | loopgain on kt_core | met |
-| crossing rows (`kt_crossings.toml`) | see below | see below | the six crossings | loopgain, tail, osc | met |
+| crossing_loop_gain (`kt_crossings.toml`) | at least 1.5 | 1.83 | ff, 85 °C, 1.62 V, band 0, VTUNE 1.6 V | loopgain | met |
+| crossing_filter_corner_khz | at least 300 kHz | 309 kHz | ss, 85 °C, 1.62 V, res and cap low | tail | met |
+| crossing_low_edge_ghz, crossing_high_edge_ghz | 2.2 to 2.36 GHz, 2.5 to 2.7 GHz | 2.2422 to 2.3388 GHz, 2.5845 to 2.6599 GHz | the six crossings | osc | met |
+| crossing swing and vmax rows | at least 300 mV, at most 1.98 V | 692 mV, 1.9776 V | ff, 85 °C, 1.62 V; ff, −40 °C, 1.98 V | osc | met |
 
 The FM figures at VTUNE 0.9 V:
 
@@ -176,7 +179,7 @@ Every bench is a plain ngspice deck in `benches/`, with its measurement code in 
 | noise | .ac and .noise over n | f_db | 1 | about 2 s |
 | fm | .ac and .noise at CT with EN high, then a 2.5 µs transient from EN (4 ps step, seeded noise across the tank) with a 45 µA, 1 MHz sine from CS to VSS from 300 ns | tail_noise_pa, df_di_1mhz_mhz_per_ma, fm_tail_dbc, carrier_ghz, deviation_khz | 6 | about 175 s |
 
-A whole `.ci/run` (tests, netlists, the sign-off with its planted fault) took 829 s on this machine's 8 cores, with one ngspice thread a run.
+A whole `.ci/run` (tests, netlists, layout, extraction, and the three sign-off configurations with their planted faults) took 2663 s on this machine's 8 cores, with one ngspice thread a run. The extracted core runs about twice as slow as the schematic did, and the tuning bench is the longest run.
 
 The osc bench reads the frequency from zero crossings over 1.0 to 2.0 µs, the spur from a Blackman-Harris FFT over the same window with the main lobes of the carrier and its harmonics left out, the swing as half the differential peak-to-peak over the last 100 ns of that window, and vmax_v as the largest voltage between any two terminals of any device in the macro over the whole run, naming the device in its log. The tuning bench takes each band's top as its lowest frequency between VTUNE = 0.2 V and its knee, because a synthesizer loop working on the falling branch can latch at the low rail above that.
 
