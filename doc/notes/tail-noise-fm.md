@@ -18,4 +18,4 @@ The project holds the term at −124 dBc/Hz or below at every corner (fm_tail_db
 | 1 | long-channel mirror, filter capacitance in the mirror's gates, filtered cascode bias; tail 3.1 and 3.9 mA at tt | 78 to 107 | −120.6 (ss_cold, band 1), −123.0 at tt in band 0, from scratch runs of the same injection on these netlists |
 | 2 | gate resistors of the fixed capacitor's MOS devices from 100 kΩ to 2 kΩ, so their gates no longer follow CT at 1 MHz | 78 to 107 | −120.07 (ss_cold, band 1); −122.84 and −123.56 at tt; −125.3 to −126.8 at ff_hot and in band 0 at ss_cold |
 
-The row is still missed at tt in both bands and at ss_cold in band 1, and stays in `signoff/pending` with its best figure. At ss_cold in band 1 the FM lags the injected current by about 140°, so there the path through CT and the varactor gates dominates (the gates follow CT by 0.15 at 1 MHz, mostly through VREF's 1 kΩ source shared by both gates). At tt in band 0 the FM is nearly in phase with the current, so there the amplitude dominates. A third attempt has to lower the tail noise further (more gate capacitance in the mirror at the same corner) or the CT path (VREF's source impedance at 1 MHz), and neither has been tried yet.
+On the extracted core (clean-clone sign-off, after RCM went to 139 Ω) the tail noise is 75 to 105 pA/√Hz and the sensitivity 8.3 to 15.4 MHz/mA, so the term is −121.37 dBc/Hz at worst (tt, band 0) and is met only in band 0 at ss_cold (−126.9) and in band 1 at ff_hot (−124.2). The row stays in `signoff/pending` with that figure. At ss_cold in band 1 the FM lags the injected current by about 140°, so there the path through CT and the varactor gates dominates (the gates follow CT by 0.15 at 1 MHz, mostly through VREF's 1 kΩ source shared by both gates). At tt in band 0 the FM is nearly in phase with the current, so there the amplitude dominates. A third attempt has to lower the tail noise further (more gate capacitance in the mirror at the same corner) or the CT path (VREF's source impedance at 1 MHz), and neither has been tried yet.
