@@ -268,9 +268,10 @@ and the tail bench's .noise with every contribution printed.
      - blocks
      - The mirror is rebuilt from one long unit (95 um, L = 7.5 um), the filter's
        capacitance is the mirror's gates (about 300 pF), and the cascode bias is filtered
-       (93 kohm, 20 pF). The tail noise falls to 78 to 107 pA/rtHz. The FM term still
-       misses the project's budget of -124 dBc/Hz at tt and in band 1 at ss_cold (best
-       -120.07 dBc/Hz there) and stays pending; see the note on the tail's noise.
+       (93 kohm, 20 pF). On the extracted core (clean-clone sign-off) the tail noise is
+       75 to 105 pA/rtHz. The FM term still misses the project's budget of -124 dBc/Hz
+       at tt, in band 1 at ss_cold and in band 0 at ff_hot (worst -121.37 dBc/Hz at tt,
+       band 0) and stays pending; see the note on the tail's noise.
      - fm bench and its project row fm_tail_dbc; tail bench.
    * - K2
      - The MIM-heavy tank spreads by -3.5 % and +3.7 %, so function_corners and f_low_ghz
@@ -278,6 +279,8 @@ and the tail bench's .noise with every contribution printed.
      - blocks
      - The fixed MIM is replaced by kt_fixed, a MIM in series with an nfet MOS capacitor
        held in strong inversion from 0.78 VDD, most of whose capacitance is gate oxide.
+       On the extracted core the bottom of the low band spans 2.2522 to 2.3330 GHz over
+       the corners (tuning bench, clean-clone sign-off).
      - function_corners, f_low_ghz and f_high_ghz rows; the crossing configuration's
        edge rows.
    * - K3
@@ -285,7 +288,8 @@ and the tail bench's .noise with every contribution printed.
        85 C, 1.62 V in band 0 at VTUNE 0.2 V.
      - margin
      - None within the plan: the loop gain is set by the band 0 tail current, which
-       pushing and the 1.98 V rule bound. The specification's 2 holds at ss_cold (2.28).
+       pushing and the 1.98 V rule bound. The specification's 2 holds at ss_cold (2.47 on the extracted
+       core, clean-clone sign-off); at ff_hot it is 1.97 (signoff sim, extracted core).
        The crossings carry a project row of 1.5, and start-up is timed by the osc bench.
      - loop_gain row; crossing_loop_gain row of ``signoff/kt_crossings.toml``.
    * - K4

@@ -199,7 +199,7 @@ The records outside CI are in `doc/records/`, each with the command that made it
 | `enable.txt` | a kick 200 ns before EN, then 20 µs after EN with the varactor gate and the frequency (first circuit, not rerun) | no swing before EN; from 250 ns after EN the carrier is within 0.1 MHz of its final value |
 | `supply_step.txt` | a 10 mV step of VDD at 1.5 µs (first circuit, not rerun) | 0.83 MHz within 40 ns, 0.17 MHz after 0.8 µs |
 
-The tank capacitance record shows where the drawn core differs from the capacitance plan. Each tank node carries about 880 fF of wiring in all, against the 50 fF that the schematic estimated. Most of it lies in parallel with the coupling MIMs (307 fF from TP to the varactor gate and 247 fF to kt_fixed's gate), because Magic counts metal4 over metal3 inside each MIM as wiring, which raises every MIM by about 4 %. The rest is the pair's drain to CS (76 fF) and to the opposite gate (68 fF), the tank rails over VREF's capacitor (66 fF), and 41 fF to VSS. The bottom plates of Cc carry 62 fF to VSS against the 280 fF estimated, and those of kt_fixed 150 fF against 280 fF. The extracted tank is therefore heavier than the schematic, and the bands sat about 2.8 % lower, which the smaller MOS capacitor of kt_fixed (370 µm in place of 470 µm) took back.
+The tank capacitance record shows where the drawn core differs from the capacitance plan. Each tank node carries about 880 fF of wiring in all, against the 50 fF that the schematic estimated. Most of it lies in parallel with the coupling MIMs (307 fF from TP to the varactor gate and 247 fF to kt_fixed's gate), because Magic counts metal4 over metal3 inside each MIM as wiring, which raises every MIM by about 4 %. The rest is the pair's drain to CS (76 fF) and to the opposite gate (68 fF), the tank rails over VREF's capacitor (66 fF), and 41 fF to VSS. The bottom plates of Cc carry 62 fF to VSS against the 280 fF estimated, and those of kt_fixed 150 fF against 280 fF. The extracted tank is therefore heavier than the schematic. A scratch transient of the extracted core at tt, band 0, VTUNE 0.9 V (deck not kept) put the band about 2.8 % lower, which the smaller MOS capacitor of kt_fixed (370 µm in place of 470 µm) took back.
 
 ## Status
 
