@@ -271,7 +271,10 @@ and the tail bench's .noise with every contribution printed.
        (93 kohm, 20 pF). On the extracted core (clean-clone sign-off) the tail noise is
        75 to 105 pA/rtHz. The FM term still misses the project's budget of -124 dBc/Hz
        at tt, in band 1 at ss_cold and in band 0 at ff_hot (worst -121.37 dBc/Hz at tt,
-       band 0) and stays pending; see the note on the tail's noise.
+       band 0) and stays pending after three recorded attempts: the mirror's thermal
+       noise is near the floor of a first-order filter of 300 kHz or more with IREF at
+       100 uA, and at tt the sensitivity follows the current-limited amplitude (scratch
+       runs on the extracted netlist; see the note on the tail's noise).
      - fm bench and its project row fm_tail_dbc; tail bench.
    * - K2
      - The MIM-heavy tank spreads by -3.5 % and +3.7 %, so function_corners and f_low_ghz

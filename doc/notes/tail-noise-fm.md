@@ -18,4 +18,27 @@ The project holds the term at −124 dBc/Hz or below at every corner (fm_tail_db
 | 1 | long-channel mirror, filter capacitance in the mirror's gates, filtered cascode bias; tail 3.1 and 3.9 mA at tt | 78 to 107 | −120.6 (ss_cold, band 1), −123.0 at tt in band 0, from scratch runs of the same injection on these netlists |
 | 2 | gate resistors of the fixed capacitor's MOS devices from 100 kΩ to 2 kΩ, so their gates no longer follow CT at 1 MHz | 78 to 107 | −120.07 (ss_cold, band 1); −122.84 and −123.56 at tt; −125.3 to −126.8 at ff_hot and in band 0 at ss_cold |
 
-On the extracted core (clean-clone sign-off, after RCM went to 139 Ω) the tail noise is 75 to 105 pA/√Hz and the sensitivity 8.3 to 15.4 MHz/mA, so the term is −121.37 dBc/Hz at worst (tt, band 0) and is met only in band 0 at ss_cold (−126.9) and in band 1 at ff_hot (−124.2). The row stays in `signoff/pending` with that figure. At ss_cold in band 1 the FM lags the injected current by about 140°, so there the path through CT and the varactor gates dominates (the gates follow CT by 0.15 at 1 MHz, mostly through VREF's 1 kΩ source shared by both gates). At tt in band 0 the FM is nearly in phase with the current, so there the amplitude dominates. A third attempt has to lower the tail noise further (more gate capacitance in the mirror at the same corner) or the CT path (VREF's source impedance at 1 MHz), and neither has been tried yet.
+On the extracted core (clean-clone sign-off, after RCM went to 139 Ω) the tail noise is 75 to 105 pA/√Hz and the sensitivity 8.3 to 15.4 MHz/mA, so the term is −121.37 dBc/Hz at worst (tt, band 0) and is met only in band 0 at ss_cold (−126.9) and in band 1 at ff_hot (−124.2).
+
+## Where the remaining term comes from (extracted core)
+
+Scratch runs of the fm bench's own deck on the extracted, finger-merged netlist of the clean-clone sign-off (decks not kept; each change is named below) split both factors at the worst point, tt in band 0, and at ss_cold in band 1.
+
+Noise. Of the 10.9 nV/√Hz at CT (78 pA/√Hz in the tail) at tt in band 0, 8.7 nV is MR, and 8.4 nV of that is its channel's thermal noise, not its flicker noise; MT's own thermal noise gives 4.3 nV, RF 3.3 nV, and the cascode bias (MCB's flicker noise 2.0 nV, RVC 1.5 nV) reaches the tail because MT keeps only about 0.05 V of V_DS over V_DSsat, so its g_ds is 1.2 mS. A longer or wider reference therefore does not help. A first-order filter of corner f_c driven by a resistance R leaves sqrt(4kTR)·f_c/f at the mirror's gates, and R C is fixed by f_c, so the noise falls only with more capacitance and less resistance. R cannot fall below MR's 1/g_m (0.92 kΩ at tt from an operating-point run; RF and its heads add roughly 0.4 kΩ, and the mirror's gates are 373 pF), and g_m of MR is MT's g_m divided by the mirror ratio, so with IREF fixed at 100 µA the mirror's term scales as sqrt(ratio · g_m,tail) and falls only with a lower g_m,tail, that is with more V_DS for the tail than the common source leaves. With MCV quadrupled as in the third attempt below, shorting RF to 20 Ω and adding 150 mirror fingers as gate capacitance, which leaves the corner at 313 to 362 kHz, took the tail noise in band 1 only from 99.6 to 94.6 pA/√Hz at tt (tail bench, scratch). Taking MR and RF out of the sum altogether would give −126.9 dBc/Hz at tt in band 0 (from the same .noise contributions, not a run); cutting their power to 37 %, which is what −124 needs with the rest unchanged, takes a mirror ratio near 12 (IREF near 270 µA) together with 2.7 times the filter capacitance (about 1 nF), since the capacitance can grow only as far as MR's 1/g_m falls.
+
+Sensitivity, tt in band 0 (15.44 MHz/mA, in phase with the current within 21°): with CT held by an ideal 1 µF it is 13.98 MHz/mA; with VREF driven ideally 16.01; with CT held and the varactors replaced by linear capacitors of their capacitance at the operating point (1.53 pF each) 9.03; with CT held and the fixed capacitor's MOS gates driven from an ideal 1.8 V 13.79; with CT held and the band bank's two MIM capacitors taken out 14.10. So at tt the carrier follows the amplitude, which is current-limited there: about 5 MHz/mA through the varactors and about 9 MHz/mA through the pair. In band 1 at ss_cold (10.61 MHz/mA) holding CT leaves 1.13 MHz/mA and an ideal VREF 7.12, so there the amplitude barely moves (the low band runs nearly voltage-limited when slow and cold) and the path through CT and the varactor gates dominates. Running the same deck with the injected sine negated and with 1 nA gave 14.92 MHz/mA from half the difference and a residual deviation of 24 kHz, so the fit's drift does not make up the figure.
+
+## Third attempt
+
+The cascode bias filter's MOS capacitor MCV doubled and then quadrupled (pole near 40 and 20 kHz), with 30 to 60 mirror fingers added at the mirror's gates as a MOS capacitor so that the filter corner stays at 300 kHz or above (tail bench: 328, 344 and 310 kHz at tt, ss_cold and ff_hot with MCV quadrupled and 60 fingers, against 330, 329 and 325 kHz). Made as edits to the extracted netlist, run with the fm bench's decks at the six points:
+
+| Change | tail_noise_pa, band 1 | fm_tail_dbc |
+|---|---|---|
+| none (clean-clone sign-off) | 99.6 (tt), 95.6 (ss_cold), 105.1 (ff_hot) | −121.37 (tt, band 0), −121.84 (tt, band 1), −122.89 (ss_cold, band 1), −123.13 (ff_hot, band 0), −124.23 (ff_hot, band 1), −126.89 (ss_cold, band 0) |
+| MCV × 4, 60 fingers at the gates | 95.2, 92.0, 98.3 | −121.55 (tt, band 0), −122.22 (tt, band 1), −123.77 (ss_cold, band 1), −123.41 (ff_hot, band 0), −124.70 (ff_hot, band 1), −126.99 (ss_cold, band 0) |
+
+It gains 0.2 to 0.9 dB, as the analysis above expects, and the worst point moves by 0.18 dB. The change is not drawn: it costs about 11,500 µm² of MOS capacitance and a new layout for a fraction of a decibel. A variant that also scaled MCB by four in width and length moved the cascode bias, put MT further into triode and dropped the filter corner to 168 to 254 kHz, so the cascode bias must keep its voltage in any later change.
+
+## Result
+
+After three attempts the row stays unmet at −121.37 dBc/Hz (tt, band 0, extracted core, clean-clone sign-off) and stays in `signoff/pending` with that figure. The analysis shows why: the tail's noise at 1 MHz sits within about 0.5 dB of what a first-order filter of at least 300 kHz allows with IREF at 100 µA and the tail's V_DS, and at tt the sensitivity is the amplitude's, which a current-limited oscillator has. The whole phase-noise row of the specification (−114 dBc/Hz) keeps the term 7 dB below its limit, and the model adds it to the Leeson estimate.
