@@ -32,23 +32,36 @@ save xdut.tp xdut.tn
 
 * measure 120 periods at each supply once VG and VREF have settled from EN
 * Reset before each alter, because an operating point taken after a transient can converge to a false state with CT above VDD.
+* A failed measure leaves span at 0; then no figure is printed, so the row fails
+set dead = 0
 foreach supply 1.62 1.80 1.98
   reset
   alter vsup dc = $supply
   tran 4p 410n 0 4p
   let d = xdut.tp - xdut.tn
+  let span = 0
   meas tran span trig d val=0 rise=1 td=350n targ d val=0 rise=121 td=350n
-  let freq_ghz = 120 / span / 1e9
-  echo "supply $supply V: $&freq_ghz GHz"
+  let freq_ghz = 0
+  if span > 0
+    let freq_ghz = 120 / span / 1e9
+    echo "supply $supply V: $&freq_ghz GHz"
+  else
+    set dead = 1
+    echo "supply $supply V: no 120 periods after 350 ns"
+  end
   set f$supply = "$&freq_ghz"
 end
 
 * largest slope between adjacent supplies
-let low = abs($f1.80 - $f1.62) * 1e3 / 0.18
-let high = abs($f1.98 - $f1.80) * 1e3 / 0.18
-let pushing_mhz_per_v = low
-if high > low
-  let pushing_mhz_per_v = high
+if $dead = 0
+  let low = abs($f1.80 - $f1.62) * 1e3 / 0.18
+  let high = abs($f1.98 - $f1.80) * 1e3 / 0.18
+  let pushing_mhz_per_v = low
+  if high > low
+    let pushing_mhz_per_v = high
+  end
+  print pushing_mhz_per_v
+else
+  echo "pushing: not measured, the tank did not oscillate at every supply"
 end
-print pushing_mhz_per_v
 .endc

@@ -44,8 +44,15 @@ foreach band 0 1
     alter vvt dc = $vt
     tran 4p 410n 0 4p
     let d = xdut.tp - xdut.tn
+    * A failed measure leaves span at 0, and the point is written as 0 GHz, which the post rejects
+    let span = 0
     meas tran span trig d val=0 rise=1 td=350n targ d val=0 rise=121 td=350n
-    let freq_ghz = 120 / span / 1e9
+    let freq_ghz = 0
+    if span > 0
+      let freq_ghz = 120 / span / 1e9
+    else
+      echo "band $band, VTUNE $vt V: no 120 periods after 350 ns, written as 0 GHz"
+    end
     echo "$band $vt $&freq_ghz" >> tuning.txt
   end
 end

@@ -1,0 +1,27 @@
+* Oscillating stand-in for kt_vco, a test input for the period measurements inside the tuning and
+* pushing decks. The tank nodes are sines about 1.2 V at a frequency that is known from the pins:
+* stub_f0 + stub_kv VTUNE + stub_kb BAND + stub_ks1 min(VDD - 1.8, 0) + stub_ks2 max(VDD - 1.8, 0)
+* in GHz. The swing stops where VTUNE reaches stub_dead_vt or VDD reaches stub_dead_vdd.
+
+.subckt kt_ind p n ct
+lp p ct 1n
+ln ct n 1n
+.ends kt_ind
+
+.subckt kt_vco VDD VSS EN BAND VTUNE VREF IREF OUTP OUTN
+xcore VDD VTUNE BAND IREF TP TN CT stub_core
+xind TP TN CT kt_ind
+* DC paths for the buffer outputs, which the decks load with MIM capacitors
+rop OUTP 0 1meg noisy=0
+ron OUTN 0 1meg noisy=0
+.ends kt_vco
+
+.subckt stub_core vdd vtune band iref tp tn ct
+rref iref 0 1k
+rct vdd ct 1meg
+bf fghz 0 v = {stub_f0} + {stub_kv} * v(vtune) + {stub_kb} * v(band)
++ + {stub_ks1} * min(v(vdd) - 1.8, 0) + {stub_ks2} * max(v(vdd) - 1.8, 0)
+balive alive 0 v = u({stub_dead_vt} - v(vtune)) * u({stub_dead_vdd} - v(vdd))
+btp tp 0 v = 1.2 + 0.3 * v(alive) * sin(6.283185307179586e9 * v(fghz) * time)
+btn tn 0 v = 1.2 - 0.3 * v(alive) * sin(6.283185307179586e9 * v(fghz) * time)
+.ends stub_core

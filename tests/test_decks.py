@@ -1,0 +1,259 @@
+"""Measurements written inside the benches' decks, run on stand-ins with known answers
+
+Each deck runs unchanged in ngspice, with kt_vco replaced by a stand-in from tests/cases/
+and an ideal capacitor for the MIM load, so no kit is needed. The known answers come from
+the stand-in's element values by the formulas in this file.
+"""
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BOLTZMANN = 1.380649e-23
+KELVIN = 300.15
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+HEADER = """* test of a bench deck on a stand-in
+.param vdd=1.8
+.temp 27
+.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 W=1 L=1 MF=1
+cmim c0 c1 {2e-15 * W * L * MF}
+.ends
+"""
+
+LINEAR = {
+    "stub_rd": 1e3, "stub_rf": 500.0, "stub_cf": 300e-12, "stub_gm": 40e-3, "stub_rcm": 150.0,
+    "stub_follow": 0.2, "stub_l": 1e-9, "stub_ctank": 3e-12, "stub_rp": 300.0,
+    "stub_c1": 1e-12, "stub_c2": 0.8e-12, "stub_gp": 0.0,
+}
+
+OSCILLATING = {
+    "stub_f0": 2.2, "stub_kv": 0.2, "stub_kb": 0.05, "stub_ks1": 0.0, "stub_ks2": 0.0,
+    "stub_dead_vt": 10.0, "stub_dead_vdd": 10.0,
+}
+
+def run_deck(tmp_path, bench, stub, params, timeout=600):
+    """Run benches/BENCH.sp on a stand-in; return ngspice's output and the run folder."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the deck cannot run")
+    run = tmp_path / "run"
+    run.mkdir(parents=True)
+    (tmp_path / "spice").mkdir()
+    shutil.copy(CASES / stub, tmp_path / "spice" / "kt_vco.spice")
+    values = "".join(f".param {name}={value!r}\n" for name, value in params.items())
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    (run / "run.sp").write_text(HEADER + values + deck + "\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True,
+                            timeout=timeout)
+    return result.stdout + result.stderr, run
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+# Tail deck: filter corner, mirror gain, CT per tail current, gate follow, tail g_m and noise
+
+def gate_impedance(p, frequency):
+    """Voltage at the mirror's gates per ampere into IREF."""
+    s = 2j * math.pi * frequency
+    cap = 1 / (s * p["stub_cf"])
+    diode = 1 / (1 / p["stub_rd"] + 1 / (p["stub_rf"] + cap) + 1 / 1e6)
+    return diode * cap / (p["stub_rf"] + cap)
+
+
+def tail_answers(p):
+    gain = lambda f: abs(gate_impedance(p, f)) / abs(gate_impedance(p, 1e3)) - 1 / math.sqrt(2)
+    from scipy.optimize import brentq
+    corner = brentq(gain, 1e3, 1e8)
+    noise_current = math.sqrt(4 * BOLTZMANN * KELVIN / p["stub_rd"])
+    tail_noise = noise_current * p["stub_gm"] * abs(gate_impedance(p, 1e6))
+    return {
+        "filter_corner_khz": corner / 1e3,
+        "mirror_gain": p["stub_gm"] * abs(gate_impedance(p, 1e3)) / 1.0,
+        "rcm_eff": p["stub_rcm"] + 1.0,
+        "gate_per_ct_1mhz": p["stub_follow"],
+        "gm_tail_ms": p["stub_gm"] * 1e3,
+        "tail_noise_pa": tail_noise * 1e12,
+        "ct_noise_nv": tail_noise * (p["stub_rcm"] + 1.0) * 1e9,
+    }
+
+
+TAIL_CASES = {
+    "reference": {},
+    "double filter capacitance, half g_m": {"stub_cf": 600e-12, "stub_gm": 20e-3, "stub_rcm": 300.0,
+                                            "stub_follow": 0.4},
+}
+
+
+@pytest.mark.parametrize("case", TAIL_CASES)
+def test_tail_deck_known_answers(tmp_path, case):
+    params = dict(LINEAR, **TAIL_CASES[case])
+    output, _ = run_deck(tmp_path, "tail", "deck_stub_linear.spice", params)
+    found = figures(output)
+    for name, expected in tail_answers(params).items():
+        assert name in found, f"{name} missing from the tail deck's output:\n{output[-3000:]}"
+        # mirror_gain is printed per microampere of IREF
+        value = found[name] * (1e-6 if name == "mirror_gain" else 1)
+        expected = expected * (1e-6 if name == "mirror_gain" else 1)
+        assert value == pytest.approx(expected, rel=0.01), name
+
+
+def test_tail_deck_scales(tmp_path):
+    """Doubling the filter capacitance halves the corner; the noise falls with it."""
+    one, _ = run_deck(tmp_path / "one", "tail", "deck_stub_linear.spice", LINEAR)
+    two, _ = run_deck(tmp_path / "two", "tail", "deck_stub_linear.spice", dict(LINEAR, stub_cf=600e-12))
+    first, second = figures(one), figures(two)
+    ratio = second["filter_corner_khz"] / first["filter_corner_khz"]
+    assert ratio == pytest.approx(0.5, rel=0.02)
+    assert second["tail_noise_pa"] < 0.75 * first["tail_noise_pa"]
+
+
+def test_tail_deck_without_corner_prints_none(tmp_path):
+    """A corner above the sweep's 100 MHz end must leave the figure out, never print a number."""
+    output, _ = run_deck(tmp_path, "tail", "deck_stub_linear.spice", dict(LINEAR, stub_cf=0.2e-12))
+    assert "filter_corner_khz" not in figures(output)
+
+
+# fm deck: CT per tail current and tail noise at 1 MHz, written to fm_tail.txt
+
+def test_fm_deck_tail_table(tmp_path):
+    output, run = run_deck(tmp_path, "fm", "deck_stub_linear.spice", LINEAR)
+    table = run / "fm_tail.txt"
+    assert table.exists(), output[-3000:]
+    lines = table.read_text().split("\n")
+    assert lines[0].split() == ["ct_per_itail_ohm", "tail_noise_pa"]
+    transfer, noise = (float(value) for value in lines[1].split())
+    answers = tail_answers(LINEAR)
+    assert transfer == pytest.approx(LINEAR["stub_rcm"] + 1.0, rel=0.01)
+    assert noise == pytest.approx(answers["tail_noise_pa"], rel=0.01)
+
+
+# noise deck: tail g_m, resonance, divider ratio, loop gain and the divider sweep
+
+def divider_point(p, target):
+    """Bench capacitors for a target n, as the deck computes them from the drawn divider."""
+    c1, c2 = p["stub_c1"], p["stub_c2"]
+    n0 = (c1 + c2) / c1
+    if target in (0, n0):
+        return 0.0, 0.0
+    if target > n0:
+        return 0.0, (target - n0) * c1
+    return c2 / (target - 1) - c1, 0.0
+
+
+def noise_answers(p, target):
+    c1, c2 = p["stub_c1"], p["stub_c2"]
+    cup, cdown = divider_point(p, target)
+    top, bottom = c1 + cup, c2 + cdown
+    n = (top + bottom) / top
+    differential = p["stub_ctank"] / 2 + top * bottom / (top + bottom) / 2
+    f0 = 1 / (2 * math.pi * math.sqrt(2 * p["stub_l"] * differential))
+    return {"n": n, "lg": p["stub_gp"] * p["stub_rp"] / (2 * n), "r_ohm": p["stub_rp"], "f0_ghz": f0 / 1e9}
+
+
+def read_points(path):
+    rows = path.read_text().split("\n")
+    assert rows[0].split() == ["target", "n", "lg", "r_ohm", "f0_ghz"]
+    return {float(row.split()[0]): [float(value) for value in row.split()[1:]] for row in rows[1:] if row.strip()}
+
+
+NOISE_CASE = dict(LINEAR, stub_gp=20e-3)
+
+
+def test_noise_deck_known_answers(tmp_path):
+    output, run = run_deck(tmp_path, "noise", "deck_stub_linear.spice", NOISE_CASE)
+    assert figures(output)["gm_tail_ms"] == pytest.approx(NOISE_CASE["stub_gm"] * 1e3, rel=1e-3)
+    points = read_points(run / "noise_points.txt")
+    assert sorted(points) == [0.0, 1.3, 1.4, 1.5, 1.6, 1.8, 2.0, 2.2, 2.5, 2.8, 3.0]
+    for target, (n, lg, r, f0) in points.items():
+        expected = noise_answers(NOISE_CASE, target)
+        assert n == pytest.approx(expected["n"], rel=2e-3), target
+        assert lg == pytest.approx(expected["lg"], rel=0.01), target
+        assert r == pytest.approx(expected["r_ohm"], rel=0.01), target
+        assert f0 == pytest.approx(expected["f0_ghz"], rel=2e-3), target
+
+
+def test_noise_deck_without_resonance_fails(tmp_path):
+    """A tank that resonates outside 1.8 to 3.2 GHz must make the noise bench's post fail."""
+    output, run = run_deck(tmp_path, "noise", "deck_stub_linear.spice", dict(NOISE_CASE, stub_l=10e-9))
+    post = subprocess.run([sys.executable, "-m", "measure.noise_bench", "--dir", str(run)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+    assert post.returncode != 0, post.stdout
+
+
+# tuning deck: frequency at every band and VTUNE from 120 periods
+
+def tuning_expected(p, band, vtune):
+    return p["stub_f0"] + p["stub_kv"] * vtune + p["stub_kb"] * 1.8 * band
+
+
+def read_tuning(path):
+    rows = path.read_text().split("\n")
+    assert rows[0].split() == ["band", "vtune", "freq_ghz"]
+    return [row.split() for row in rows[1:] if row.strip()]
+
+
+@pytest.mark.parametrize("start, slope", [(2.2, 0.2), (2.45, -0.1)])
+def test_tuning_deck_known_frequencies(tmp_path, start, slope):
+    params = dict(OSCILLATING, stub_f0=start, stub_kv=slope)
+    output, run = run_deck(tmp_path, "tuning", "deck_stub_oscillating.spice", params)
+    rows = read_tuning(run / "tuning.txt")
+    assert len(rows) == 30, output[-3000:]
+    for band, vtune, frequency in rows:
+        expected = tuning_expected(params, int(band), float(vtune))
+        assert float(frequency) == pytest.approx(expected, rel=2e-4), (band, vtune)
+
+
+def test_tuning_deck_dead_points_fail(tmp_path):
+    """Points where the tank stops must make the tuning post fail, not repeat an earlier frequency."""
+    params = dict(OSCILLATING, stub_dead_vt=1.35)
+    output, run = run_deck(tmp_path, "tuning", "deck_stub_oscillating.spice", params)
+    rows = read_tuning(run / "tuning.txt")
+    for band, vtune, *frequency in rows:
+        if float(vtune) > 1.35:
+            assert not frequency or float(frequency[0]) <= 0, (band, vtune, frequency)
+    post = subprocess.run([sys.executable, "-m", "measure.tuning", "--dir", str(run)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+    assert post.returncode != 0, post.stdout
+
+
+# pushing deck: the larger of the two slopes between adjacent supplies
+
+PUSHING_CASES = {
+    "steeper above": (0.010, 0.025, 25.0),
+    "steeper below": (0.025, 0.010, 25.0),
+    "falling": (-0.020, -0.005, 20.0),
+    "twice as steep": (0.005, 0.050, 50.0),
+}
+
+
+@pytest.mark.parametrize("case", PUSHING_CASES)
+def test_pushing_deck_largest_slope(tmp_path, case):
+    below, above, expected = PUSHING_CASES[case]
+    params = dict(OSCILLATING, stub_kb=0.0, stub_ks1=below, stub_ks2=above)
+    output, _ = run_deck(tmp_path, "pushing", "deck_stub_oscillating.spice", params)
+    found = figures(output)
+    assert "pushing_mhz_per_v" in found, output[-3000:]
+    assert found["pushing_mhz_per_v"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("dead_vdd", [1.9, 1.7])
+def test_pushing_deck_dead_supply_prints_none(tmp_path, dead_vdd):
+    """No oscillation at one supply must leave the figure out, never print a number."""
+    params = dict(OSCILLATING, stub_kb=0.0, stub_ks1=0.01, stub_ks2=0.01, stub_dead_vdd=dead_vdd)
+    output, _ = run_deck(tmp_path, "pushing", "deck_stub_oscillating.spice", params)
+    assert "pushing_mhz_per_v" not in figures(output)

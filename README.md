@@ -104,7 +104,7 @@ EN is a fast enable, not a power-down. While EN is low, ENB pulls VG to VSS so t
 
 ## Blocks
 
-Each leaf block is an xschem schematic in `xschem/`, drawn with wires in the usual topology and with the reason for each device's size written beside it. The schematics are the sources, and you change a size by editing W, L and nf of a transistor or W and L of a MIM capacitor in xschem. Because the netlist carries the junction areas and perimeters of each MOS (ad, as, pd, ps, nrd, nrs) as plain numbers, you must update them whenever you change W or nf, using the formulas in the kit's symbol. `tests/test_schematics.py` checks them against W and nf. Keep each block's symbol and its pin order, because the blocks above and the benches depend on them. `xschem/netlist.sh` netlists kt_core and kt_buffer into `build/netlist/`, and `spice/kt_vco.spice` joins the core, the buffer and the inductor model `models/kt_ind.spice`. The estimated capacitors (xschem's capa device) stand for MIM bottom plates and wiring until the core is drawn, and each is labelled with what it estimates.
+Each leaf block is an xschem schematic in `xschem/`, drawn with wires in the usual topology and with the reason for each device's size written beside it. The schematics are the sources, and you change a size by editing W, L and nf of a transistor or W and L of a MIM capacitor in xschem. Because the netlist carries the junction areas and perimeters of each MOS (ad, as, pd, ps, nrd, nrs) as plain numbers, you must update them whenever you change W or nf, using the formulas in the kit's symbol. `tests/test_schematics.py` checks them against W and nf. Keep each block's symbol and its pin order, because the blocks above and the benches depend on them. `xschem/netlist.sh` netlists kt_core and kt_buffer into `build/netlist/`, and `spice/kt_vco.spice` joins the core, the buffer and the inductor model `models/kt_ind.spice`. No schematic holds estimated capacitors any more, because every row runs on the extracted core; the route from the tank to the buffer, which is not drawn, is estimated in `spice/kt_vco.spice` as 100 fF each side.
 
 | Block | Contents |
 |---|---|
@@ -167,7 +167,7 @@ The sign-off's last line is its verdict. Only `SIGNOFF PASS` is signed off; `SIG
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The times are for one run of the extracted core on one core of this machine, from the run folders of the clean-clone sign-off, where eight runs shared the machine.
+Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The measurements written inside the decks themselves (the tail's corner, gain, g_m and noise, the fm bench's CT response, the noise bench's resonance, divider ratio and loop gain, the tuning bench's periods and the pushing bench's largest slope) are tested by `tests/test_decks.py`, which runs each deck unchanged on a stand-in for kt_vco with known answers (`tests/cases/deck_stub_linear.spice`, `tests/cases/deck_stub_oscillating.spice`). A point where the tank does not oscillate is written as 0 GHz by the tuning deck, which its post rejects, and leaves the pushing deck without a figure. The times are for one run of the extracted core on one core of this machine, from the run folders of the clean-clone sign-off, where eight runs shared the machine.
 
 | Bench | Analysis | Figures | Runs in a sign-off | Time a run |
 |---|---|---|---|---|
@@ -203,4 +203,4 @@ The tank capacitance record shows where the drawn core differs from the capacita
 
 ## Status
 
-The open items are in `signoff/pending`, which CI prints: the tail's FM term (unmet after three attempts, best −121.37 dBc/Hz), the model with its rows and its fault, the datasheet, and three items of the project's own (the slice cascode's headroom at one crossing, the loop gain when hot, and the untested measurements inside the decks). Two faults are planted, each a patch applied to a copy: the width of the buffer's two load resistors typed ten times too wide (`tests/faults/buffer_load_width_slip.patch`, which the swing_mv row must catch on the schematic buffer), and the via4 arrays of the tank rails left out of the core's layout (`tests/faults/tp_rail_vias_dropped.patch`, which LVS must catch). Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.
+The open items are in `signoff/pending`, which CI prints: the tail's FM term (unmet after three attempts, best −121.37 dBc/Hz), the model with its rows and its fault, the datasheet, and three items of the project's own (the slice cascode's headroom at one crossing, the loop gain when hot, and the untested measurements inside the record decks outside CI). Two faults are planted, each a patch applied to a copy: the width of the buffer's two load resistors typed ten times too wide (`tests/faults/buffer_load_width_slip.patch`, which the swing_mv row must catch on the schematic buffer), and the via4 arrays of the tank rails left out of the core's layout (`tests/faults/tp_rail_vias_dropped.patch`, which LVS must catch). Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.
