@@ -37,14 +37,17 @@ LINEAR = {
 
 OSCILLATING = {
     "stub_f0": 2.2, "stub_kv": 0.2, "stub_kb": 0.05, "stub_ks1": 0.0, "stub_ks2": 0.0,
-    "stub_dead_vt": 10.0, "stub_dead_vdd": 10.0,
+    "stub_dead_vt": 10.0, "stub_dead_vdd": 10.0, "stub_dead_after": 1.0, "stub_idle": 0.0,
 }
 
 def run_deck(tmp_path, bench, stub, params, timeout=600):
-    """Run benches/BENCH.sp on a stand-in; return ngspice's output and the run folder."""
+    """Run benches/BENCH.sp on a stand-in; return ngspice's output and the run folder.
+
+    A record deck (benches/records/NAME.sp) includes kt_vco from two folders up, so it runs
+    one folder deeper."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH, so the deck cannot run")
-    run = tmp_path / "run"
+    run = tmp_path / "run" / "record" if bench.startswith("records/") else tmp_path / "run"
     run.mkdir(parents=True)
     (tmp_path / "spice").mkdir()
     shutil.copy(CASES / stub, tmp_path / "spice" / "kt_vco.spice")
@@ -257,3 +260,32 @@ def test_pushing_deck_dead_supply_prints_none(tmp_path, dead_vdd):
     params = dict(OSCILLATING, stub_kb=0.0, stub_ks1=0.01, stub_ks2=0.01, stub_dead_vdd=dead_vdd)
     output, _ = run_deck(tmp_path, "pushing", "deck_stub_oscillating.spice", params)
     assert "pushing_mhz_per_v" not in figures(output)
+
+
+# enable record: swing before EN, then frequency and varactor gate mean at times after EN
+
+@pytest.mark.parametrize("idle", [0.002, 0.004])
+def test_enable_record_known_answers(tmp_path, idle):
+    params = dict(OSCILLATING, stub_f0=2.3, stub_kv=0.05, stub_kb=0.0, stub_idle=idle)
+    output, _ = run_deck(tmp_path, "records/enable", "deck_stub_oscillating.spice", params)
+    # The differential swing is twice each node's, in millivolts
+    assert figures(output)["swing_before_en_mv"] == pytest.approx(2 * idle * 1e3, rel=0.01)
+    lines = [line for line in output.splitlines() if line.startswith("after ")]
+    assert len(lines) == 7, output[-3000:]
+    for line in lines:
+        match = re.match(r"after \S+: frequency (\S+) GHz, varactor gate mean (\S+) V", line)
+        assert match, line
+        assert float(match.group(1)) == pytest.approx(2.3 + 0.05 * 0.9, rel=2e-4), line
+        assert float(match.group(2)) == pytest.approx(0.1, abs=2e-3), line
+
+
+def test_enable_record_stopped_tank_prints_no_frequency(tmp_path):
+    """Once the tank stops, no later point may repeat the last frequency measured."""
+    params = dict(OSCILLATING, stub_dead_after=1.5e-6)
+    output, _ = run_deck(tmp_path, "records/enable", "deck_stub_oscillating.spice", params)
+    lines = [line for line in output.splitlines() if line.startswith("after ")]
+    assert len(lines) == 7, output[-3000:]
+    for line in lines[:3]:
+        assert "frequency" in line, line
+    for line in lines[3:]:
+        assert "frequency" not in line and "no 40 periods" in line, line

@@ -36,11 +36,17 @@ let swing_before_en_mv = swing_before_en_mv * 1e3 / 2
 print swing_before_en_mv
 
 * frequency and the varactor gate's mean over 40 periods, at times after EN
+* A failed measure leaves span at 0, so an earlier point's frequency is never printed again
 foreach start 0.3u 0.5u 1u 2u 5u 10u 19.9u
+  let span = 0
   meas tran span trig d val=0 rise=1 td=$start targ d val=0 rise=41 td=$start
   let stop = $start + 17n
   meas tran gate avg xdut.xcore.xvar.ga from=$start to=$&stop
-  let freq_ghz = 40 / span / 1e9
-  echo "after $start: frequency $&freq_ghz GHz, varactor gate mean $&gate V"
+  if span > 0
+    let freq_ghz = 40 / span / 1e9
+    echo "after $start: frequency $&freq_ghz GHz, varactor gate mean $&gate V"
+  else
+    echo "after $start: no 40 periods, varactor gate mean $&gate V"
+  end
 end
 .endc
