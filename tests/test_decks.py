@@ -289,3 +289,29 @@ def test_enable_record_stopped_tank_prints_no_frequency(tmp_path):
         assert "frequency" in line, line
     for line in lines[3:]:
         assert "frequency" not in line and "no 40 periods" in line, line
+
+
+# crossing record: pair g_m and g_ds, tail and cascode margins, trough voltages and CT's mean
+
+def level1(vgs, vds, vt=0.5, kp=200e-6, ratio=10.0, lam=0.1):
+    """g_m, g_ds, I_D and V_DS - V_DSsat of a saturated level-1 MOSFET."""
+    overdrive = vgs - vt
+    return {"gm": kp * ratio * overdrive * (1 + lam * vds), "gds": kp / 2 * ratio * overdrive ** 2 * lam,
+            "id": kp / 2 * ratio * overdrive ** 2 * (1 + lam * vds), "margin": vds - overdrive}
+
+
+def test_crossing_record_known_answers(tmp_path):
+    output, _ = run_deck(tmp_path, "records/crossing", "deck_stub_devices.spice", {})
+    found = figures(output)
+    pair = level1(0.6, 0.9)
+    expected = {
+        "m1_gm_ms": pair["gm"] * 1e3, "m2_gm_ms": pair["gm"] * 1e3,
+        "m1_gds_ms": pair["gds"] * 1e3, "m2_gds_ms": pair["gds"] * 1e3, "m1_id_ma": pair["id"] * 1e3,
+        "mt_margin_v": level1(0.7, 0.25)["margin"], "mc_margin_v": 0.05 - (0.65 - 0.5),
+        "vds_trough_v": 1.2 - 0.3 - 0.3, "tp_trough_v": 1.2 - 0.3, "ct_v": 1.2,
+    }
+    for name, value in expected.items():
+        assert name in found, f"{name} missing from the crossing record's output:\n{output[-3000:]}"
+        assert found[name] == pytest.approx(value, rel=0.01, abs=1e-4), name
+    # The cascode is in triode here, so its margin must come out negative
+    assert found["mc_margin_v"] < 0

@@ -167,7 +167,7 @@ The sign-off's last line is its verdict. Only `SIGNOFF PASS` is signed off; `SIG
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The measurements written inside the decks themselves (the tail's corner, gain, g_m and noise, the fm bench's CT response, the noise bench's resonance, divider ratio and loop gain, the tuning bench's periods, the pushing bench's largest slope, and the enable record's swing, periods and gate mean) are tested by `tests/test_decks.py`, which runs each deck unchanged on a stand-in for kt_vco with known answers (`tests/cases/deck_stub_linear.spice`, `tests/cases/deck_stub_oscillating.spice`). A point where the tank does not oscillate is written as 0 GHz by the tuning deck, which its post rejects, and leaves the pushing deck without a figure. The times are for one run of the extracted core on one core of this machine, from the run folders of the clean-clone sign-off, where eight runs shared the machine.
+Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The measurements written inside the decks themselves (the tail's corner, gain, g_m and noise, the fm bench's CT response, the noise bench's resonance, divider ratio and loop gain, the tuning bench's periods, the pushing bench's largest slope, the enable record's swing, periods and gate mean, and the crossing record's device figures, margins and troughs) are tested by `tests/test_decks.py`, which runs each deck unchanged on a stand-in for kt_vco with known answers (`tests/cases/deck_stub_linear.spice`, `tests/cases/deck_stub_oscillating.spice`, `tests/cases/deck_stub_devices.spice`). A point where the tank does not oscillate is written as 0 GHz by the tuning deck, which its post rejects, and leaves the pushing deck without a figure. The times are for one run of the extracted core on one core of this machine, from the run folders of the clean-clone sign-off, where eight runs shared the machine.
 
 | Bench | Analysis | Figures | Runs in a sign-off | Time a run |
 |---|---|---|---|---|
@@ -203,4 +203,4 @@ The tank capacitance record shows where the drawn core differs from the capacita
 
 ## Status
 
-The open items are in `signoff/pending`, which CI prints: the tail's FM term (unmet after three attempts, best −121.37 dBc/Hz), the model with its rows and its fault, the datasheet, and three items of the project's own (the slice cascode's headroom at one crossing, the loop gain when hot, and the untested measurements inside the crossing record's deck outside CI). Two faults are planted, each a patch applied to a copy: the width of the buffer's two load resistors typed ten times too wide (`tests/faults/buffer_load_width_slip.patch`, which the swing_mv row must catch on the schematic buffer), and the via4 arrays of the tank rails left out of the core's layout (`tests/faults/tp_rail_vias_dropped.patch`, which LVS must catch). Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.
+The open items are in `signoff/pending`, which CI prints: the tail's FM term (unmet after three attempts, best −121.37 dBc/Hz), the model with its rows and its fault, the datasheet, and two items of the project's own (the slice cascode's headroom at one crossing, and the loop gain when hot). Two faults are planted, each a patch applied to a copy: the width of the buffer's two load resistors typed ten times too wide (`tests/faults/buffer_load_width_slip.patch`, which the swing_mv row must catch on the schematic buffer), and the via4 arrays of the tank rails left out of the core's layout (`tests/faults/tp_rail_vias_dropped.patch`, which LVS must catch). Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.
