@@ -315,3 +315,40 @@ def test_crossing_record_known_answers(tmp_path):
         assert found[name] == pytest.approx(value, rel=0.01, abs=1e-4), name
     # The cascode is in triode here, so its margin must come out negative
     assert found["mc_margin_v"] < 0
+
+
+# supply step record: frequency step 10 mV after the supply steps, early and late
+
+@pytest.mark.parametrize("slope", [0.5, 1.0, -0.5])
+def test_supply_step_record_known_step(tmp_path, slope):
+    params = dict(OSCILLATING, stub_f0=2.4, stub_kv=0.0, stub_kb=0.0, stub_ks1=slope, stub_ks2=slope)
+    output, _ = run_deck(tmp_path, "records/supply_step", "deck_stub_oscillating.spice", params)
+    found = figures(output)
+    # slope in GHz/V times the 10 mV step, in MHz
+    for name in ("step_fast_mhz", "step_late_mhz"):
+        assert name in found, output[-3000:]
+        assert found[name] == pytest.approx(slope * 0.01 * 1e3, rel=0.02), name
+
+
+def test_supply_step_record_stopped_tank_prints_none(tmp_path):
+    params = dict(OSCILLATING, stub_kv=0.0, stub_kb=0.0, stub_dead_vdd=1.805)
+    output, _ = run_deck(tmp_path, "records/supply_step", "deck_stub_oscillating.spice", params)
+    found = figures(output)
+    assert "step_fast_mhz" not in found and "step_late_mhz" not in found
+
+
+# power-up record: time from IREF reaching 100 uA until CT is within 1 % of its fall
+
+def settling_us(tau, ramp=1e-6):
+    """Time after a ramp of the input ends until a first-order lag is within 1 % of its step."""
+    return tau * math.log(100 * (tau / ramp) * (1 - math.exp(-ramp / tau))) * 1e6
+
+
+@pytest.mark.parametrize("cf", [10e-9, 20e-9])
+def test_powerup_record_known_settling(tmp_path, cf):
+    params = dict(LINEAR, stub_rf=1.0, stub_cf=cf)
+    output, _ = run_deck(tmp_path, "records/powerup", "deck_stub_linear.spice", params)
+    tau = (1 / (1 / LINEAR["stub_rd"] + 1 / 1e6) + 1.0) * cf
+    found = figures(output)
+    assert "iref_to_ct_settled_us" in found, output[-3000:]
+    assert found["iref_to_ct_settled_us"] == pytest.approx(settling_us(tau), rel=0.02)
