@@ -352,3 +352,10 @@ def test_powerup_record_known_settling(tmp_path, cf):
     found = figures(output)
     assert "iref_to_ct_settled_us" in found, output[-3000:]
     assert found["iref_to_ct_settled_us"] == pytest.approx(settling_us(tau), rel=0.02)
+
+
+def test_powerup_record_without_fall_prints_none(tmp_path):
+    """With no tail current, CT never falls, and the record must leave the time out."""
+    params = dict(LINEAR, stub_rf=1.0, stub_cf=10e-9, stub_gm=0.0)
+    output, _ = run_deck(tmp_path, "records/powerup", "deck_stub_linear.spice", params)
+    assert "iref_to_ct_settled_us" not in figures(output)

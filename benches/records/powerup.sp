@@ -28,11 +28,16 @@ tran 1n 300u 0 20n
 meas tran ct_final find xdut.ct at=299u
 meas tran ct_start find xdut.ct at=9u
 
-* time from IREF reaching 100 uA (11 us) until CT is within 1 % of its fall
+* time from IREF reaching 100 uA (11 us) until CT is within 1 % of its fall; a fall under 10 mV means
+* that the tail never came up, and then no time is printed
 let ct_target = ct_final + 0.01 * (ct_start - ct_final)
-meas tran ct_settled when xdut.ct = $&ct_target fall=last
-let iref_to_ct_settled_us = (ct_settled - 11u) * 1e6
-print iref_to_ct_settled_us
+if ct_start - ct_final > 0.01
+  meas tran ct_settled when xdut.ct = $&ct_target fall=last
+  let iref_to_ct_settled_us = (ct_settled - 11u) * 1e6
+  print iref_to_ct_settled_us
+else
+  echo "power-up: CT fell by less than 10 mV, so the tail did not come up"
+end
 set filetype=binary
 write powerup.raw
 .endc
