@@ -12,8 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -39,6 +39,7 @@ OSCILLATING = {
     "stub_f0": 2.2, "stub_kv": 0.2, "stub_kb": 0.05, "stub_ks1": 0.0, "stub_ks2": 0.0,
     "stub_dead_vt": 10.0, "stub_dead_vdd": 10.0, "stub_dead_after": 1.0, "stub_idle": 0.0,
 }
+
 
 def run_deck(tmp_path, bench, stub, params, timeout=600):
     """Run benches/BENCH.sp on a stand-in; return ngspice's output and the run folder.
@@ -79,14 +80,15 @@ def gate_impedance(p, frequency):
 
 
 def tail_answers(p):
-    gain = lambda f: abs(gate_impedance(p, f)) / abs(gate_impedance(p, 1e3)) - 1 / math.sqrt(2)
-    from scipy.optimize import brentq
+    def gain(frequency):
+        return abs(gate_impedance(p, frequency)) / abs(gate_impedance(p, 1e3)) - 1 / math.sqrt(2)
+
     corner = brentq(gain, 1e3, 1e8)
     noise_current = math.sqrt(4 * BOLTZMANN * KELVIN / p["stub_rd"])
     tail_noise = noise_current * p["stub_gm"] * abs(gate_impedance(p, 1e6))
     return {
         "filter_corner_khz": corner / 1e3,
-        "mirror_gain": p["stub_gm"] * abs(gate_impedance(p, 1e3)) / 1.0,
+        "mirror_gain": p["stub_gm"] * abs(gate_impedance(p, 1e3)),
         "rcm_eff": p["stub_rcm"] + 1.0,
         "gate_per_ct_1mhz": p["stub_follow"],
         "gm_tail_ms": p["stub_gm"] * 1e3,
@@ -109,10 +111,7 @@ def test_tail_deck_known_answers(tmp_path, case):
     found = figures(output)
     for name, expected in tail_answers(params).items():
         assert name in found, f"{name} missing from the tail deck's output:\n{output[-3000:]}"
-        # mirror_gain is printed per microampere of IREF
-        value = found[name] * (1e-6 if name == "mirror_gain" else 1)
-        expected = expected * (1e-6 if name == "mirror_gain" else 1)
-        assert value == pytest.approx(expected, rel=0.01), name
+        assert found[name] == pytest.approx(expected, rel=0.01), name
 
 
 def test_tail_deck_scales(tmp_path):
