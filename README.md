@@ -167,7 +167,7 @@ The sign-off's last line is its verdict. Only `SIGNOFF PASS` is signed off; `SIG
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The measurements written inside the decks themselves (the tail's corner, gain, g_m and noise, the fm bench's CT response, the noise bench's resonance, divider ratio and loop gain, the tuning bench's periods, the pushing bench's largest slope, the enable record's swing, periods and gate mean, the crossing record's device figures, margins and troughs, the supply-step record's frequency steps and the power-up record's settling time) are tested by `tests/test_decks.py`, which runs each deck unchanged on a stand-in for kt_vco with known answers (`tests/cases/deck_stub_linear.spice`, `tests/cases/deck_stub_oscillating.spice`, `tests/cases/deck_stub_devices.spice`). A point where the tank does not oscillate is written as 0 GHz by the tuning deck, which its post rejects, and leaves the pushing deck without a figure. The times are for one run of the extracted core on one core of this machine, from the run folders of the clean-clone sign-off, where eight runs shared the machine.
+Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The times are for one run of the extracted core on one core of this machine, from the run folders of the clean-clone sign-off, where eight runs shared the machine.
 
 | Bench | Analysis | Figures | Runs in a sign-off | Time a run |
 |---|---|---|---|---|
@@ -178,6 +178,8 @@ Every bench is a plain ngspice deck in `benches/`, with its measurement code in 
 | tail | .ac from IREF to the tail current, .noise at CT | filter_corner_khz, gm_tail_ms | 3 | about 1 s |
 | noise | .ac and .noise over n | f_db | 1 | about 2 s |
 | fm | .ac and .noise at CT with EN high, then a 2.5 µs transient from EN (4 ps step, seeded noise across the tank) with a 45 µA, 1 MHz sine from CS to VSS from 300 ns | tail_noise_pa, df_di_1mhz_mhz_per_ma, fm_tail_dbc, carrier_ghz, deviation_khz | 6 | about 175 s |
+
+The measurements written inside the decks themselves (the tail's corner, gain, g_m and noise, the fm bench's CT response, the noise bench's resonance, divider ratio and loop gain, the tuning bench's periods, the pushing bench's largest slope, the enable record's swing, periods and gate mean, the crossing record's device figures, margins and troughs, the supply-step record's frequency steps and the power-up record's settling time) are tested by `tests/test_decks.py`, which runs each deck unchanged on a stand-in for kt_vco with known answers (`tests/cases/deck_stub_linear.spice`, `tests/cases/deck_stub_oscillating.spice`, `tests/cases/deck_stub_devices.spice`). A point where the tank does not oscillate is written as 0 GHz by the tuning deck, which its post rejects, and leaves the pushing deck without a figure.
 
 A whole `.ci/run` (tests, netlists, layout, extraction, and the three sign-off configurations with their planted faults) took 2663 s on this machine's 8 cores, with one ngspice thread a run. The extracted core runs about twice as slow as the schematic did, and the tuning bench is the longest run.
 
