@@ -181,7 +181,7 @@ Every bench is a plain ngspice deck in `benches/`, with its measurement code in 
 
 The measurements written inside the decks themselves (the tail's corner, gain, g_m and noise, the fm bench's CT response, the noise bench's resonance, divider ratio and loop gain, the tuning bench's periods, the pushing bench's largest slope, the enable record's swing, periods and gate mean, the crossing record's device figures, margins and troughs, the supply-step record's frequency steps and the power-up record's settling time) are tested by `tests/test_decks.py`, which runs each deck unchanged on a stand-in for kt_vco with known answers (`tests/cases/deck_stub_linear.spice`, `tests/cases/deck_stub_oscillating.spice`, `tests/cases/deck_stub_devices.spice`). A point where the tank does not oscillate is written as 0 GHz by the tuning deck, which its post rejects, and leaves the pushing deck without a figure.
 
-A whole `.ci/run` (tests, netlists, layout, extraction, and the three sign-off configurations with their planted faults) took 2663 s on this machine's 8 cores, with one ngspice thread a run. The extracted core runs about twice as slow as the schematic did, and the tuning bench is the longest run.
+A whole `.ci/run` (tests, netlists, layout, extraction, and the three sign-off configurations with their planted faults) took 2430 s on this machine's 8 cores, with one ngspice thread a run, on a fresh clone with an empty HOME: 282 s of tests, then 1343 s for the models configuration's rows and 276 s for its fault, and about 310 s for kt_core and 319 s for the crossings. That is above the 30 minutes that CI aims at. The rows and the mismatch samples are the specification's, and the extracted core runs about twice as slow as the schematic did: the models configuration's rows take 46 osc runs of about 180 s and 3 tuning runs of about 875 s (times with eight runs sharing the machine) besides the shorter benches, which kept the eight cores busy for the 1343 s above.
 
 The osc bench reads the frequency from zero crossings over 1.0 to 2.0 µs, the spur from a Blackman-Harris FFT over the same window with the main lobes of the carrier and its harmonics left out, the swing as half the differential peak-to-peak over the last 100 ns of that window, and vmax_v as the largest voltage between any two terminals of any device in the macro over the whole run, naming the device in its log. The tuning bench takes each band's top as its lowest frequency between VTUNE = 0.2 V and its knee, because a synthesizer loop working on the falling branch can latch at the low rail above that.
 
