@@ -84,7 +84,7 @@ The FM figures at VTUNE 0.9 V:
 | Tail FM term at 1 MHz (fm_tail_dbc) | 0 | −121.4 dBc/Hz | −126.9 dBc/Hz | −123.1 dBc/Hz |
 | | 1 | −121.8 dBc/Hz | −122.9 dBc/Hz | −124.2 dBc/Hz |
 
-The tail's noise at 1 MHz fell by 12 to 14 dB from the first circuit (345 to 518 pA/√Hz), so the tail's FM term now lies 7 dB or more below the −114 dBc/Hz that the specification allows for the whole phase noise. It still misses the plan's own budget of −124 dBc/Hz by up to 2.6 dB, because the carrier's sensitivity to the tail current is 8 to 15 MHz/mA on the extracted core, and it stays pending after three recorded attempts. Scratch runs on the extracted netlist (note on the tail's noise) show why: the tail's noise at 1 MHz is mostly the mirror's channel thermal noise, within about 0.5 dB of what a first-order filter with a corner of 300 kHz or more allows with IREF at 100 µA and the tail's V_DS; and at tt the carrier follows the current-limited amplitude (about 9 MHz/mA through the pair and 5 MHz/mA through the varactors in band 0), while in band 1 at ss_cold it follows CT through the varactor gates. The third attempt, a four times larger cascode-bias filter capacitor with mirror fingers added as filter capacitance, gained 0.2 to 0.9 dB (worst −121.55 dBc/Hz) and was not drawn.
+The tail's noise at 1 MHz fell by 12 to 14 dB from the first circuit (345 to 518 pA/√Hz), so the tail's FM term now lies 7 dB or more below the −114 dBc/Hz that the specification allows for the whole phase noise. It still misses the plan's own budget of −124 dBc/Hz by up to 2.6 dB, because the carrier's sensitivity to the tail current is 8 to 15 MHz/mA on the extracted core, and it stays pending after three recorded attempts. Scratch runs on the extracted netlist (note on the tail's noise) show why: the tail's noise at 1 MHz is mostly the mirror's channel thermal noise, within about 0.5 dB of what a first-order filter with a corner of 300 kHz or more allows with IREF at 100 µA and the tail's V_DS; and at tt the carrier follows the current-limited amplitude (about 5 MHz/mA through the varactors in band 0 and about 9 MHz/mA through the rest, taken to be the pair), while in band 1 at ss_cold it follows CT through the varactor gates. The third attempt, a four times larger cascode-bias filter capacitor with mirror fingers added as filter capacitance, gained 0.2 to 0.9 dB (worst −121.55 dBc/Hz) and was not drawn.
 
 The bands keep their margins from the edges: the bottom of the low band lies between 2.2522 GHz (ss_cold) and 2.3330 GHz (ff_hot), against 2.2 and 2.36 GHz, and the top of the high band between 2.5947 and 2.6363 GHz, against 2.5 and 2.7 GHz (osc bench, VTUNE 1.6 V and 0.2 V).
 

@@ -26,7 +26,7 @@ Scratch runs of the fm bench's own deck on the extracted, finger-merged netlist 
 
 Noise. Of the 10.9 nV/√Hz at CT (78 pA/√Hz in the tail) at tt in band 0, 8.7 nV is MR, and 8.4 nV of that is its channel's thermal noise, not its flicker noise; MT's own thermal noise gives 4.3 nV, RF 3.3 nV, and the cascode bias (MCB's flicker noise 2.0 nV, RVC 1.5 nV) reaches the tail because MT keeps only about 0.05 V of V_DS over V_DSsat, so its g_ds is 1.2 mS. A longer or wider reference therefore does not help. A first-order filter of corner f_c driven by a resistance R leaves sqrt(4kTR)·f_c/f at the mirror's gates, and R C is fixed by f_c, so the noise falls only with more capacitance and less resistance. R cannot fall below MR's 1/g_m (0.92 kΩ at tt from an operating-point run; RF adds about 0.3 kΩ, and the mirror's gates are 373 pF), and g_m of MR is MT's g_m divided by the mirror ratio, so with IREF fixed at 100 µA the mirror's term scales as sqrt(ratio · g_m,tail) and falls only with a lower g_m,tail, that is with more V_DS for the tail than the common source leaves. With MCV quadrupled as in the third attempt below, shorting RF to 20 Ω and adding 150 mirror fingers as gate capacitance, which leaves the corner at 313 to 362 kHz, took the tail noise in band 1 only from 99.6 to 94.6 pA/√Hz at tt (tail bench, scratch). Taking MR and RF out of the sum altogether would give −126.9 dBc/Hz at tt in band 0 (from the same .noise contributions, not a run); cutting their power to 37 %, which is what −124 needs with the rest unchanged, takes a mirror ratio near 12 (IREF near 270 µA) together with 2.7 times the filter capacitance (about 1 nF), since the capacitance can grow only as far as MR's 1/g_m falls.
 
-Sensitivity, tt in band 0 (15.44 MHz/mA, in phase with the current within 21°): with CT held by an ideal 1 µF it is 13.98 MHz/mA; with VREF driven ideally 16.01; with CT held and the varactors replaced by linear capacitors of their capacitance at the operating point (1.53 pF each) 9.03; with CT held and the fixed capacitor's MOS gates driven from an ideal 1.8 V 13.79; with CT held and the band bank's two MIM capacitors taken out 14.10. So at tt the carrier follows the amplitude, which is current-limited there: about 5 MHz/mA through the varactors and about 9 MHz/mA through the pair. In band 1 at ss_cold (10.61 MHz/mA) holding CT leaves 1.13 MHz/mA and an ideal VREF 7.12, so there the amplitude barely moves (the low band runs nearly voltage-limited when slow and cold) and the path through CT and the varactor gates dominates. Running the same deck with the injected sine negated and with 1 nA gave 14.92 MHz/mA from half the difference and a residual deviation of 24 kHz, so the fit's drift does not make up the figure.
+Sensitivity, tt in band 0 (15.44 MHz/mA, in phase with the current within 21°): with CT held by an ideal 1 µF it is 13.98 MHz/mA; with VREF driven ideally 16.01; with CT held and the varactors replaced by linear capacitors of their capacitance at the operating point (1.53 pF each) 9.03; with CT held and the fixed capacitor's MOS gates driven from an ideal 1.8 V 13.79; with CT held and the band bank's two MIM capacitors taken out 14.10. So at tt the carrier follows the amplitude, which is current-limited there: about 5 MHz/mA through the varactors and about 9 MHz/mA through what is left, which is not the band bank or the fixed capacitor's MOS gates and is taken to be the pair (the buffer's input was not split off). In band 1 at ss_cold (10.61 MHz/mA) holding CT leaves 1.13 MHz/mA and an ideal VREF 7.12, so there the amplitude barely moves (the low band runs nearly voltage-limited when slow and cold) and the path through CT and the varactor gates dominates. Running the same deck with the injected sine negated and with 1 nA gave 14.92 MHz/mA from half the difference and a residual deviation of 24 kHz, so the fit's drift does not make up the figure.
 
 ## Third attempt
 
