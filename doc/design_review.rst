@@ -292,7 +292,8 @@ and the tail bench's .noise with every contribution printed.
      - margin
      - None within the plan: the loop gain is set by the band 0 tail current, which
        pushing and the 1.98 V rule bound. The specification's 2 holds at ss_cold (2.47 on the extracted
-       core, clean-clone sign-off); at ff_hot it is 1.97 (signoff sim, extracted core).
+       core, clean-clone sign-off); at ff_hot it is 1.97 (``signoff sim signoff/kobold_tank.toml loopgain --corner
+       ff_hot``, extracted core).
        The crossings carry a project row of 1.5, and start-up is timed by the osc bench.
      - loop_gain row; crossing_loop_gain row of ``signoff/kt_crossings.toml``.
    * - K4
@@ -370,7 +371,9 @@ four crossings of supply and temperature.
        replica is back at 1.0 kohm. At the DC point (schematic) the margins over V_DSsat
        are then at least 0.038 V for MT over the three corners and the hot crossings,
        and at ss, 85 C, 1.62 V in band 1 the cascode MC keeps 0.000 V and the slice
-       cascode MCS -0.031 V. That case stays listed.
+       cascode MCS -0.031 V. On the extracted core (an operating-point run at that
+       crossing, VTUNE 0.9 V, deck not kept) MC keeps 0.020 V and MCS -0.009 V. That case
+       stays listed.
      - ``doc/records/crossing.txt`` and the crossing configuration's rows.
    * - T4
      - The filter's corner is mostly the reference diode's 1/gm against the mirror's

@@ -6,7 +6,8 @@ S {}
 E {}
 T {VCO core} 0 -640 0 0 0.5 0.5 {}
 T {139 ohm at tt: CT keeps the pair out of deep triode
-at 1.62 V, drain peak 1.94 V at ff_hot, high band} 970 280 0 1 0.25 0.25 {}
+at 1.62 V (pushing row), and no terminal pair
+exceeds 1.98 V at the top of the high band (vmax row)} 970 280 0 1 0.25 0.25 {}
 N 0 -400 220 -400 {lab=TP}
 N 220 -400 460 -400 {lab=TP}
 N 460 -400 720 -400 {lab=TP}

@@ -23,7 +23,7 @@ The core (pair, divider, varactors with their coupling capacitors, band bank, fi
 
 ## Results
 
-The rows of the specification that name extracted transistors are judged on the extracted core (`make extract`, fingers merged) with the inductor model attached and the buffer's schematic. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 3bc2128, at the corners of the specification: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot (ff, 1.98 V, 85 °C, res and cap low). Where a row holds at several points, the worst is given.
+The rows of the specification that name extracted transistors are judged on the extracted core (`make extract`, fingers merged) with the inductor model attached and the buffer's schematic. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 92ab930 (the same figures as the earlier clean-clone run of 3bc2128), at the corners of the specification: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot (ff, 1.98 V, 85 °C, res and cap low). Where a row holds at several points, the worst is given.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
