@@ -112,7 +112,7 @@ $(RECORDS)/rails_osc.txt: extract
 	scripts/record.sh rec_rails_osc tt,ss_cold,ff_hot $@ "--at band=0,1 --at vtune=0.2,1.6"
 
 # Shortest benches at the crossings of the specification's ranges
-CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rcl_lv,ss_rcl_hv,ff_rch_lv,ff_rch_hv
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rcl_lv,ss_rcl_hv,ff_rch_lv,ff_rch_hv,ff_rcl_cold_hv
 
 crossings: $(RECORDS)/crossings_loopgain.txt $(RECORDS)/crossings_tail.txt $(RECORDS)/crossings_osc.txt $(RECORDS)/crossings_corrected_osc.txt
 
