@@ -54,14 +54,29 @@ set y_var [depth 117.2]
 set x_rcm -80.0
 set y_rcm [expr {$y_pair - 53.3 - 15.2}]
 
-# Place the blocks and RCM
+# Set the keeper's gate network, between VDD and the CS plate
+# RK takes three segments of 21.3 um, which extract at about 60 um.
+set x_rk -87.0
+set y_rk 252.0
+set x_kd -83.0
+set y_kd 246.0
+set x_ck -66.0
+set y_ck 276.0
+
+# Place the blocks, RCM and the keeper's gate network
 set rcm [make_device res_high_po_5p73 {l 1.15 guard 0}]
+set keeper_resistor [make_device res_high_po_0p35 {l 21.3 nx 3 snake 1 guard 0}]
+set keeper_cap [make_device cap_mim_m3_1 {w 22 l 22}]
+set keeper_diode [make_device nfet_01v8 {w 2 l 0.15 nf 1 guard 0}]
 place kt_tail TAIL 0 0
 place kt_fixed FIX $x_fixed $y_fixed
 place kt_pair PAIR $x_pair $y_pair
 place kt_band BAND $x_band $y_band v
 place kt_varactor VAR $x_var $y_var
 place $rcm RCM $x_rcm $y_rcm
+place $keeper_resistor RK $x_rk $y_rk
+place $keeper_cap CK $x_ck $y_ck
+place $keeper_diode MKD $x_kd $y_kd
 
 # Draw a horizontal strap as a rail bar between two depths
 proc strap {net layer x1 x2 levels} {
@@ -199,7 +214,10 @@ foreach {y1 y2} [list [expr {$y_rcm + 0.8}] [expr {$y_rcm + 2.6}] [expr {$y_rcm 
 rect metal3 $x_ct1 [expr {$y_rcm + 0.8}] $x_rcm [expr {$y_rcm + 2.6}]
 set y_keeper [expr {$y_pair - 53.3}]
 rect metal3 [expr {$x_pair - 1.2}] [expr {$y_rcm + 0.8}] [expr {$x_pair + 1.2}] [expr {$y_keeper + 0.5}]
-rect metal3 $x_rcm [expr {$y_rcm + 0.8}] [expr {$x_pair + 1.2}] [expr {$y_rcm + 2.6}]
+rect metal3 $x_rcm [expr {$y_rcm + 0.8}] 9.0 [expr {$y_rcm + 2.6}]
+
+# Drop CT to the tail's pin for the slice steering pfet
+rect metal3 7.0 234.0 9.0 [expr {$y_rcm + 2.6}]
 
 # Run VDD from the right edge over the tail to the left side
 # VDD crosses the tail's top pins on metal2 and climbs on metal3 past the
@@ -230,12 +248,45 @@ rect metal3 9.6 [expr {$y_vg - 0.35}] 13.0 [expr {$y_vg + 0.35}]
 rect metal2 9.6 [expr {$y_vg - 0.35}] 10.3 [expr {$y_vg + 0.35}]
 rect via2 9.7 [expr {$y_vg - 0.25}] 10.2 [expr {$y_vg + 0.25}]
 
-# Run ENB over the tail and up to the keeper
+# Run ENB over the tail to RK and MKD, and ENK from them up to the keeper
 set y_enb 240.0
+set y_enk 262.0
 rect metal3 16.0 234.0 17.0 [expr {$y_enb + 0.35}]
 rect via2 16.25 [expr {$y_enb - 0.25}] 16.75 [expr {$y_enb + 0.25}]
-rect metal2 [expr {$x_pair - 1.95}] [expr {$y_enb - 0.35}] 17.0 [expr {$y_enb + 0.35}]
-rect metal2 [expr {$x_pair - 1.95}] [expr {$y_enb - 0.35}] [expr {$x_pair - 1.45}] [expr {$y_keeper + 0.5}]
+rect metal2 [expr {$x_rk - 1.13}] [expr {$y_enb - 0.35}] 17.0 [expr {$y_enb + 0.35}]
+rect metal2 [expr {$x_rk + 0.53}] [expr {$y_enk - 0.35}] [expr {$x_pair - 1.45}] [expr {$y_enk + 0.35}]
+rect metal2 [expr {$x_pair - 1.95}] [expr {$y_enk - 0.35}] [expr {$x_pair - 1.45}] [expr {$y_keeper + 0.5}]
+
+# Contact RK's heads, the lower one on ENB and the upper one on ENK
+foreach {x y1 y} [list [expr {$x_rk - 0.83}] [expr {$y_rk - 10.65}] [expr {$y_rk - 9.6}] \
+        [expr {$x_rk + 0.83}] [expr {$y_rk + 8.49}] $y_enk] {
+    head_contact $x $y1
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.4}] [expr {$x + 0.2}] [expr {$y + 0.4}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$y + 0.4}]
+}
+rect metal2 [expr {$x_rk - 1.13}] [expr {$y_enb - 0.35}] [expr {$x_rk - 0.53}] [expr {$y_rk - 9.2}]
+
+# Wire MKD as a diode from ENB to ENK
+# Its drain and its lower gate rail drop to the ENB line, and its source
+# rises to the ENK line. The upper gate rail only gives the gate contact
+# its minimum metal1 area.
+foreach {dx y1 y2} {-0.22 -0.95 -0.2 0.22 0.2 0.95} {
+    set x [expr {$x_kd + $dx}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y_kd + $y1}] [expr {$x + 0.13}] [expr {$y_kd + $y2}]
+    rect via1 [expr {$x - 0.13}] [expr {$y_kd + $y1 + 0.05}] [expr {$x + 0.13}] [expr {$y_kd + $y2 - 0.05}]
+}
+set x1 [expr {$x_kd - 0.35}]
+set x2 [expr {$x_kd + 0.35}]
+rect metal1 $x1 [expr {$y_kd - 1.6}] $x2 [expr {$y_kd - 1.16}]
+rect metal1 $x1 [expr {$y_kd + 1.16}] $x2 [expr {$y_kd + 1.6}]
+rect via1 [expr {$x_kd - 0.13}] [expr {$y_kd - 1.55}] [expr {$x_kd + 0.13}] [expr {$y_kd - 1.21}]
+rect metal2 $x1 [expr {$y_enb - 0.35}] $x2 [expr {$y_kd - 0.2}]
+rect metal2 $x1 [expr {$y_kd + 0.2}] $x2 [expr {$y_enk + 0.35}]
+
+# Take CK's top plate down to the ENK line on metal4
+rect metal4 [expr {$x_ck - 0.5}] [expr {$y_enk - 0.35}] [expr {$x_ck + 0.5}] [expr {$y_ck - 10.0}]
+via_stack $x_ck $y_enk metal4
 
 # Run VTUNE and VREF from the varactors out to the right edge
 set y_vt 239.5
@@ -270,7 +321,7 @@ pin IREF metal3 11.1 $core_bottom 13.7 [expr {$core_bottom + 0.5}]
 rect metal3 149.0 207.6 $core_right 208.4
 pin NBIAS metal3 [expr {$core_right - 0.5}] 207.6 $core_right 208.4
 
-# Tie the VSS rings to the tail's ring on metal1
+# Tie the VSS rings and CK's bottom plate to the tail's ring on metal1
 set y_tail_ring 234.4
 rect metal1 [expr {$x_fixed - 69.0}] $y_tail_ring [expr {$x_fixed - 66.0}] [expr {$y_fixed + 0.6}]
 rect metal1 [expr {$x_fixed - 69.0}] $y_tail_ring -148.0 235.0
@@ -278,6 +329,9 @@ rect metal1 [expr {$x_pair + 38.08}] $y_tail_ring [expr {$x_pair + 38.78}] [expr
 rect metal1 100.0 $y_tail_ring 103.0 [expr {$y_var_bottom + 0.6}]
 rect metal1 140.0 [expr {$y_var + 77.4}] 143.0 [expr {$y_band - 9.2}]
 rect metal1 -40.0 $core_bottom -30.0 -217.9
+rect metal3 [expr {$x_ck + 11.9}] [expr {$y_ck - 1.0}] [expr {$x_ck + 13.45}] [expr {$y_ck + 1.0}]
+via_stack [expr {$x_ck + 13.1}] $y_ck metal3
+rect metal1 [expr {$x_ck + 12.75}] $y_tail_ring [expr {$x_ck + 13.45}] [expr {$y_ck + 0.35}]
 pin VSS metal1 -40.0 $core_bottom -30.0 [expr {$core_bottom + 0.5}]
 
-finish_block kt_core [list $rcm]
+finish_block kt_core [list $rcm $keeper_resistor $keeper_cap $keeper_diode]

@@ -1,7 +1,7 @@
 # kt_tail layout
 
 source [file join [file dirname [info script]] common.tcl]
-start_block kt_tail {VDD VSS IREF EN BAND CS VG NBIAS ENB}
+start_block kt_tail {VDD VSS IREF EN BAND CS VG NBIAS ENB CT}
 
 # Mirror array map, top row first
 # Every letter is one unit of W = 38 um (four fingers of 9.5 um, L = 7.5 um):
@@ -158,6 +158,7 @@ set unit [make_device nfet_01v8 {w 9.5 l 7.5 nf 4 guard 0 botc 0}]
 set cascode [make_device nfet_01v8 {w 5 l 0.15 nf 108 guard 0}]
 set slice [make_device nfet_01v8 {w 5 l 0.15 nf 54 guard 0}]
 set switch [make_device nfet_01v8 {w 5 l 0.15 nf 8 guard 0}]
+set steering [make_device pfet_01v8 {w 5 l 0.15 nf 8 guard 0}]
 set mos_cap [make_device nfet_01v8 {w 10 l 12 nf 10 guard 0}]
 set diode [make_device nfet_01v8 {w 2.3 l 0.25 nf 1 guard 0}]
 set replica [make_device nfet_01v8 {w 4.43 l 0.15 nf 12 guard 0}]
@@ -289,14 +290,17 @@ foreach {net letter} {X T XS S PD N NB T IREF R} {
     rect metal2 $left $b1 $right $b2
 }
 
-# Place the cascodes, the slice switch and the VCF capacitor
+# Place the cascodes, the slice switch, its steering pfet and the VCF capacitor
 set y_cascode 202.8
 set y_switch 209.5
+set x_steering 8.0
+set y_steering 217.5
 set y_mos_cap 228.0
 place $cascode MC1 -42.0 $y_cascode
 place $slice MCS 0 $y_cascode
 place $cascode MC2 42.0 $y_cascode
 place $switch MSW 0 $y_switch
+place $steering MSB $x_steering $y_steering
 place $mos_cap MCV1 -62.0 $y_mos_cap
 place $mos_cap MCV2 62.0 $y_mos_cap
 
@@ -512,6 +516,33 @@ via_stack -130.0 213.3 metal4
 rect metal3 -130.35 212.9 0.35 213.7
 via_stack 0 213.3 metal3
 rect metal1 -0.35 [expr {$y_switch + 2.66}] 0.35 213.0
+
+# Wire the steering pfet
+# Its drains (YS) drop on metal2 to the drain band of MCS, and its
+# sources rise on metal3 to CT at the top edge. BGT runs on from the
+# switch to a gate rail on each side, joined at the left end.
+lassign [stripe_bands $x_steering $y_steering 9 0.48 2.5 high] x1 x2
+rect metal2 7.0 [expr {$y_cascode + 0.2}] 9.0 [expr {$y_steering - 2.0}]
+rect metal3 $x1 [expr {$y_steering + 0.2}] $x2 [expr {$y_steering + 2.45}]
+rect via2 [expr {$x1 + 0.05}] [expr {$y_steering + 0.25}] [expr {$x2 - 0.05}] [expr {$y_steering + 2.4}]
+rect metal3 7.0 [expr {$y_steering + 2.45}] 9.0 $block_top
+pin CT metal3 7.0 [expr {$block_top - 0.5}] 9.0 $block_top
+gate_rail 5.2 10.25 $y_steering 2.5 1
+gate_rail 5.2 10.25 $y_steering 2.5 -1
+rect metal1 5.2 212.95 5.6 [expr {$y_steering + 3.1}]
+rect metal3 0 212.9 5.75 213.7
+via_stack 5.4 213.3 metal3
+
+# Tie the n-well of the steering pfet to CT through an n-tap at its right
+rect nwell 5.0 213.9 11.7 221.1
+foreach layer {nsd locali metal1} {
+    rect $layer 10.7 [expr {$y_steering - 2.5}] 11.2 [expr {$y_steering + 2.5}]
+}
+foreach layer {nsc mcon} {
+    rect $layer 10.865 [expr {$y_steering - 2.335}] 11.035 [expr {$y_steering + 2.335}]
+}
+rect metal2 $x2 [expr {$y_steering + 0.2}] 11.2 [expr {$y_steering + 2.45}]
+rect via1 10.82 [expr {$y_steering + 0.3}] 11.08 [expr {$y_steering + 2.35}]
 
 # Run ENG from CE up the right dummy column
 # The line and the top plate of CE reach the small inverter gates only

@@ -87,7 +87,7 @@ def roles(text):
         nets = [word.lower() for word in words[1:] if "=" not in word and not word.lower().startswith("sky130")]
         if nets and nets[1:2] and nets[1] in PAIR_GATES:
             role = "pair"
-        elif "enb" in nets and "ct" in nets:
+        elif "ct" in nets and ("enk" in nets or "enb" in nets):
             role = "keeper"
         elif any(net.startswith("xtail.") for net in nets):
             role = "tail"

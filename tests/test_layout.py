@@ -58,9 +58,9 @@ def test_make_layout_draws_the_blocks():
     used = placed("kt_tail")
     units = [name for name in used if name.startswith(("MR_", "MN_", "MT_", "MS_", "MD_"))]
     others = sorted(set(used) - set(units))
-    assert others == sorted(["MC1", "MC2", "MCS", "MSW", "MCV1", "MCV2", "MCB", "MBB", "MREP", "MPD", "MIN",
-                             "MP1", "MP2", "MP3", "MP4", "MIP", "RVC", "RREP", "RF", "RE1", "RE2", "RT1",
-                             "RT2", "CE", "CT1"])
+    assert others == sorted(["MC1", "MC2", "MCS", "MSW", "MSB", "MCV1", "MCV2", "MCB", "MBB", "MREP", "MPD",
+                             "MIN", "MP1", "MP2", "MP3", "MP4", "MIP", "RVC", "RREP", "RF", "RE1", "RE2",
+                             "RT1", "RT2", "CE", "CT1"])
     assert len({used[name] for name in units}) == 1
     roles = {role: sum(name.startswith(role + "_") for name in units) for role in ("MR", "MN", "MT", "MS", "MD")}
     assert roles == {"MR": 5, "MN": 10, "MT": 160, "MS": 40, "MD": 82}
@@ -68,8 +68,12 @@ def test_make_layout_draws_the_blocks():
     log("checking the instances of kt_core")
     used = placed("kt_core")
     assert used == {"TAIL": "kt_tail", "PAIR": "kt_pair", "BAND": "kt_band", "FIX": "kt_fixed",
-                    "VAR": "kt_varactor", "RCM": used["RCM"]}
+                    "VAR": "kt_varactor", "RCM": used["RCM"], "RK": used["RK"], "CK": used["CK"],
+                    "MKD": used["MKD"]}
     assert used["RCM"].startswith("sky130_fd_pr__res_high_po_5p73_")
+    assert used["RK"].startswith("sky130_fd_pr__res_high_po_0p35_")
+    assert used["CK"].startswith("sky130_fd_pr__cap_mim_m3_1_")
+    assert used["MKD"].startswith("sky130_fd_pr__nfet_01v8_")
 
     log("checking the tank rails that kt_core records")
     check_rails(ROOT / "build" / "layout" / "kt_core.rails")

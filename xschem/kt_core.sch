@@ -8,6 +8,12 @@ T {VCO core} 0 -640 0 0 0.5 0.5 {}
 T {139 ohm at tt: CT keeps the pair out of deep triode
 at 1.62 V (pushing row), and no terminal pair
 exceeds 1.98 V at the top of the high band (vmax row)} 970 280 0 1 0.25 0.25 {}
+T {59 kohm and 0.98 pF in the kit's models at tt,
+about 58 ns, so the keeper lets go of CS only
+after VG and the pair's gates have risen} 2000 310 0 0 0.25 0.25 {}
+T {pulls ENK up at once when EN falls,
+so the keeper takes the tail current
+before CT rises} 1900 390 0 0 0.25 0.25 {}
 N 0 -400 220 -400 {lab=TP}
 N 220 -400 460 -400 {lab=TP}
 N 460 -400 720 -400 {lab=TP}
@@ -52,9 +58,21 @@ N 1640 0 1720 0 {lab=CS}
 N 1600 360 1660 360 {lab=VG}
 N 1660 40 1660 360 {lab=VG}
 N 1660 40 1720 40 {lab=VG}
-N 1600 440 1700 440 {lab=ENB}
-N 1700 80 1700 440 {lab=ENB}
-N 1700 80 1720 80 {lab=ENB}
+N 1600 440 1760 440 {lab=ENB}
+N 1760 440 1820 440 {lab=ENB}
+N 1820 440 1860 440 {lab=ENB}
+N 1760 400 1760 440 {lab=ENB}
+N 1860 400 1860 440 {lab=ENB}
+N 1820 370 1820 440 {lab=ENB}
+N 1700 80 1720 80 {lab=ENK}
+N 1700 80 1700 300 {lab=ENK}
+N 1700 300 1760 300 {lab=ENK}
+N 1760 300 1860 300 {lab=ENK}
+N 1860 300 1960 300 {lab=ENK}
+N 1760 300 1760 340 {lab=ENK}
+N 1860 300 1860 340 {lab=ENK}
+N 1860 370 1900 370 {lab=VSS}
+N 1600 480 1640 480 {lab=CT}
 N 1600 400 1610 400 {lab=NBIAS}
 N 1360 380 1400 380 {lab=IREF}
 N 1360 420 1400 420 {lab=EN}
@@ -81,6 +99,34 @@ C {kt_varactor.sym} 900 0 0 0 {name=XVAR}
 C {kt_band.sym} 1300 0 0 0 {name=XBAND}
 C {kt_tail.sym} 1500 400 0 0 {name=XTAIL}
 C {kt_fixed.sym} 600 300 0 0 {name=XFIX}
+C {sky130_fd_pr/res_high_po.sym} 1760 370 0 0 {name=RK
+W=0.35
+L=60
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 330 0 0 {name=CK
+model=cap_mim_m3_1
+W=22
+L=22
+MF=1
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 370 2 1 {name=MKD
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
 C {devices/lab_pin.sym} 1000 260 3 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 800 80 0 0 {name=l7 lab=VSS}
@@ -94,3 +140,8 @@ C {devices/lab_wire.sym} 1640 360 0 0 {name=l14 lab=VG}
 C {devices/lab_wire.sym} 1670 440 0 0 {name=l15 lab=ENB}
 C {devices/lab_pin.sym} 520 320 0 0 {name=l16 lab=VDD}
 C {devices/lab_pin.sym} 520 360 0 0 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} 1740 370 0 0 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 1900 370 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 1960 360 3 0 {name=l20 lab=VSS}
+C {devices/lab_wire.sym} 1920 300 0 0 {name=l21 lab=ENK}
+C {devices/lab_pin.sym} 1640 480 0 1 {name=l22 lab=CT}

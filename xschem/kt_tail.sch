@@ -20,9 +20,13 @@ the tail and the cascode at every corner} 420 480 0 0 0.25 0.25 {}
 T {matches MC1} 1360 620 0 0 0.25 0.25 {}
 T {band slice, 16 units} 1800 960 0 0 0.25 0.25 {}
 T {cascode of the slice,
-a quarter of MC} 1800 590 0 1 0.25 0.25 {}
+a quarter of MC} 1900 695 0 1 0.25 0.25 {}
 T {slice switch, on
 in the low band} 1740 470 0 0 0.25 0.25 {}
+T {steers the slice into CT in the high band,
+off in the low band where BGT is above CT,
+wide so that MCS stays in saturation with
+the slice's 0.8 mA at 1.62 V} 1720 545 0 1 0.25 0.25 {}
 T {gate divider, 60 mV
 below the pin} 2090 400 0 0 0.25 0.25 {}
 T {lower leg of the
@@ -130,7 +134,13 @@ N 1920 740 2000 740 {lab=XS}
 N 1840 740 1840 770 {lab=XS}
 N 2000 740 2000 770 {lab=XS}
 N 1920 710 1920 740 {lab=XS}
-N 1920 590 1920 650 {lab=YS}
+N 1920 590 1920 620 {lab=YS}
+N 1920 620 1920 650 {lab=YS}
+N 1840 620 1920 620 {lab=YS}
+N 1760 590 1800 590 {lab=BGT}
+N 1700 520 1840 520 {lab=CT}
+N 1840 520 1840 560 {lab=CT}
+N 1840 590 1870 590 {lab=CT}
 N 2060 300 2060 450 {lab=BAND}
 N 2060 510 2060 560 {lab=BGT}
 N 1960 560 2060 560 {lab=BGT}
@@ -234,6 +244,7 @@ C {devices/iopin.sym} 1080 140 3 0 {name=p6 lab=CS}
 C {devices/opin.sym} 3720 220 0 0 {name=p7 lab=VG}
 C {devices/opin.sym} 4000 220 0 0 {name=p8 lab=NBIAS}
 C {devices/opin.sym} 4680 180 0 0 {name=p9 lab=ENB}
+C {devices/iopin.sym} 1700 520 0 1 {name=p10 lab=CT}
 C {sky130_fd_pr/res_high_po.sym} 4180 180 3 0 {name=RE1
 W=0.35
 L=20
@@ -584,6 +595,22 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 590 0 0 {name=MSB
+W=40
+L=0.15
+nf=8
+mult=1
+ad=5.8
+pd=42.32
+as=7.25
+ps=52.9
+nrd=0.00725
+nrs=0.00725
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2060 480 0 0 {name=RT1
 W=0.35
 L=20
@@ -755,6 +782,8 @@ C {devices/lab_pin.sym} 3840 100 0 0 {name=l42 lab=PD}
 C {devices/lab_pin.sym} 3580 400 0 0 {name=l43 lab=ENB}
 C {devices/lab_wire.sym} 1920 630 0 0 {name=l47 lab=YS}
 C {devices/lab_wire.sym} 2020 560 0 0 {name=l48 lab=BGT}
+C {devices/lab_pin.sym} 1760 590 0 0 {name=l86 lab=BGT}
+C {devices/lab_pin.sym} 1870 590 0 1 {name=l87 lab=CT}
 C {devices/lab_wire.sym} 2380 480 0 0 {name=l49 lab=PD}
 C {devices/lab_wire.sym} 2620 220 0 0 {name=l50 lab=VC}
 C {devices/lab_wire.sym} 3420 450 0 0 {name=l52 lab=SREP}

@@ -38,5 +38,8 @@ T {NBIAS} 75 -6 0 1 0.2 0.2 {}
 L 4 80 40 100 40 {}
 B 5 97.5 37.5 102.5 42.5 {name=ENB dir=out}
 T {ENB} 75 34 0 1 0.2 0.2 {}
+L 4 80 80 100 80 {}
+B 5 97.5 77.5 102.5 82.5 {name=CT dir=inout}
+T {CT} 75 74 0 1 0.2 0.2 {}
 T {@symname} -80 -170 0 0 0.3 0.3 {}
 T {@name} -80 145 0 0 0.3 0.3 {}

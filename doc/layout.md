@@ -147,9 +147,9 @@ kt_tail is 298.65 µm wide and 453.50 µm tall, from (−149.325, −218.5) to (
 
 The long-channel mirror is an array of 297 identical units of 38 µm (four fingers of 9.5 µm, L = 7.5 µm), 9 columns by 33 rows at a pitch of 33.0 by 11.4 µm, all in the same orientation. The inner 7 by 31 units carry MR (5 units), MN2 (10), MT (160) and MTS (40) after a map in the script that is symmetric about both axes, so every device has its centroid at the origin. MR sits at the centre, MN2 around it, and MTS is spread over the whole array. Two spare units at the ends of the middle column and a ring of units around the array are dummies with gate, source and drain on VSS. Each unit takes its sources to a metal2 band over its lower half, which runs across the whole row into the ring, and its drains to a metal2 band over its upper half. A rail above each unit joins its gates, and the rails of neighbouring units on NB are bridged, so NB forms a grid with its metal3 tracks. MR is a diode, so its rail is merged with its drain band. Over every column, metal3 tracks for X, XS, PD, NB and IREF pick up the drains and rails of the units below them, and wide VSS tracks between the columns strap the source bands. The drain tracks end in metal2 buses for PD, XS and X above the array, and the NB and IREF tracks in buses below it. A p-tap row runs under every row of units, because Magic's latch-up rule wants every n-diffusion within 15 µm of a tap.
 
-Above the array, MC1, MCS and MC2 share one row. Their sources take the lower band and their drains the upper band. MC1 and MC2 run down on metal2 into the X bus and MCS on a metal3 stub into the XS bus. MSW sits above MCS, with its sources (YS) dropping on metal2 to the drain band of MCS. CS is a metal4 plate over the drains of MC1, MC2 and MSW, which leaves the top edge 10 µm wide. The cascode gates are railed above and below and joined at both ends of the row to VCF risers, which climb to the gate rail of MCV. MCV spans the top of the block as two devices of ten fingers, and all its stripes are on one metal2 plate that is tied to the ring. RVC, the bias nfets and the pfet mirror in its n-well with a VDD ring sit right of the cascodes, above a second tap row. VG and ENB run on metal3 over MCV to the top edge, and NBIAS and VDD leave at the right edge. The region left of the cascodes is empty.
+Above the array, MC1, MCS and MC2 share one row. Their sources take the lower band and their drains the upper band. MC1 and MC2 run down on metal2 into the X bus and MCS on a metal3 stub into the XS bus. MSW sits above MCS, with its sources (YS) dropping on metal2 to the drain band of MCS. CS is a metal4 plate over the drains of MC1, MC2 and MSW, which leaves the top edge 10 µm wide. MSB, the pfet that steers the slice's current into CT in the high band, sits right of the CS riser above that plate, in its own n-well, which an n-tap at its right ties to CT. Its drains drop on metal2 to the drain band of MCS, the BGT line on metal3 runs on past MSW's gate to its gate rails, and its sources rise on metal3 to the top edge as CT. The cascode gates are railed above and below and joined at both ends of the row to VCF risers, which climb to the gate rail of MCV. MCV spans the top of the block as two devices of ten fingers, and all its stripes are on one metal2 plate that is tied to the ring. RVC, the bias nfets and the pfet mirror in its n-well with a VDD ring sit right of the cascodes, above a second tap row. VG and ENB run on metal3 over MCV to the top edge, and NBIAS and VDD leave at the right edge. The region left of the cascodes is empty.
 
-Below the array, RF joins the middle NB track to the middle IREF track, which leaves at the bottom edge as IREF. The EN divider (RE1, RE2, CE) sits right of RF and the BAND divider (RT1, RT2, CT1) is its mirror image on the left. The top plates of CE and CT1 rise on metal4 over the dummy columns, ENG to the inverter and BGT to the gate of MSW. ENG reaches the inverter's gates through a short metal5 jumper (x from 129 to 131 µm, y from 203 to 211 µm), because the metal4 line and the top plate of CE would otherwise exceed the metal4 antenna ratio of those small gates. This jumper is the block's only metal5.
+Below the array, RF joins the middle NB track to the middle IREF track, which leaves at the bottom edge as IREF. The EN divider (RE1, RE2, CE) sits right of RF and the BAND divider (RT1, RT2, CT1) is its mirror image on the left. The top plates of CE and CT1 rise on metal4 over the dummy columns, ENG to the inverter and BGT to the gates of MSW and MSB. ENG reaches the inverter's gates through a short metal5 jumper (x from 129 to 131 µm, y from 203 to 211 µm), because the metal4 line and the top plate of CE would otherwise exceed the metal4 antenna ratio of those small gates. This jumper is the block's only metal5.
 
 Magic extracts a snake resistor a few microns away from nx times l, so RVC is drawn as five segments of 20.73 µm and extracts at 100.01 µm, and RE2 and RT2 have 35 segments of 20 µm and extract at 700.26 µm. MREP has twelve fingers of 4.43 µm (53.16 µm against 53.2 µm), because 53.2/12 µm is off the 5 nm grid.
 
@@ -158,6 +158,7 @@ Magic extracts a snake resistor a few microns away from nx times l, so RVC is dr
 | CS | metal4 | top edge, x from −5 to 5 |
 | VG | metal3 | top edge, x from 12 to 13 |
 | ENB | metal3 | top edge, x from 16 to 17 |
+| CT | metal3 | top edge, x from 7 to 9 |
 | NBIAS | metal3 | right edge, y from 207.6 to 208.4 |
 | VDD | metal3 | right edge, y from 214.3 to 215.7, on the n-tap ring of the pfets |
 | IREF | metal3 | bottom edge, x from 11.1 to 13.7 |
@@ -165,17 +166,17 @@ Magic extracts a snake resistor a few microns away from nx times l, so RVC is dr
 | BAND | metal2 | bottom edge, x from −70.3 to −69.7 |
 | VSS | metal1 | ring around the block, labelled at its lower left corner |
 
-The checks below were run on kt_tail outside the sign-off, in the same way as for kt_pair. LVS used `signoff extract` on a scratch configuration whose schematic is the kt_tail netlist with the L = 7.5 µm mirror (MT as eight devices of 760 µm, MTS as two), which this layout follows. Four altered copies of that schematic (XMTS2 at 700 µm, the gate of XMPD on EN, XRVC at 98 µm, XMR at L = 7.4 µm) each failed the comparison. The antenna check is Magic's `antennacheck` on a flattened copy of the block.
+The checks below were run on kt_tail outside the sign-off, in the same way as for kt_pair, on a scratch configuration whose schematic is the kt_tail netlist with the L = 7.5 µm mirror (MT as eight devices of 760 µm, MTS as two), which this layout follows. DRC and LVS were run on this drawing, with MSB (`signoff run --only drc,lvs`). The antenna check, Magic's `antennacheck` on a flattened copy of the block, and the four altered copies of the schematic (XMTS2 at 700 µm, the gate of XMPD on EN, XRVC at 98 µm, XMR at L = 7.4 µm), each of which failed the comparison, were run on the drawing before MSB was added and not again.
 
 | Check | Result |
 |---|---|
 | Magic DRC, full rules (`drc(full)`) | 0 errors |
 | KLayout DRC, the kit's deck with front end, back end and off-grid rules, one thread | 0 errors |
-| LVS against the schematic | match (36 devices after parallel merging, 19 nets) |
-| Magic antenna check | no violations |
+| LVS against the schematic | match (37 devices after parallel merging, 10 ports) |
+| Magic antenna check | no violations, before MSB was added |
 | Density rules | not run, they apply to a finished tile |
 
-The largest wiring capacitances in the extracted netlist are given below. They do not include the devices' own capacitance. Most of X's share comes from its tracks and drain bands, which lie beside the NB tracks and rails over the whole array.
+The largest wiring capacitances in the extracted netlist of this drawing (`signoff extract` on the same scratch configuration) are given below. They do not include the devices' own capacitance. Most of X's share comes from its tracks and drain bands, which lie beside the NB tracks and rails over the whole array.
 
 | Net | Total (fF) | Largest parts (fF) |
 |---|---|---|
@@ -184,8 +185,8 @@ The largest wiring capacitances in the extracted netlist are given below. They d
 | XS | 2249 | 693 to NB, 658 to VSS, 543 to X |
 | PD | 1290 | 407 to NB, 402 to VSS |
 | IREF | 730 | 421 to VSS, 167 to NB |
-| VCF | 382 | 291 to VSS |
-| CS | 308 | 224 to X, 34 to VCF, 29 to VSS |
+| VCF | 383 | 290 to VSS |
+| CS | 309 | 224 to X, 34 to VCF, 28 to VSS |
 
 ## kt_core
 
@@ -199,6 +200,9 @@ kt_core is 311.4 µm wide and 705.5 µm tall, from (−155.4, −222.5) to (156.
 | kt_varactor | right of the rails under kt_band | (80.75, 365.8) |
 | kt_tail | below both columns | (0, 0) |
 | RCM | below kt_pair, left of the keeper | (−80.0, 308.7) |
+| RK | above the tail, right of the VDD line | (−87.0, 252.0) |
+| MKD | right of RK | (−83.0, 246.0) |
+| CK | between RK and the CS plate | (−66.0, 276.0) |
 
 Each block joins the rails through a pair of straps along its pad edge, one over the other. A block left of the rails takes TP on a metal5 strap that joins the TP rail, and TN on a metal4 strap right under it, which passes under the TP rail and rises by via4 into the TN rail. Right of the rails, kt_band and kt_varactor share one TN strap on metal5 over one TP strap on metal4, which passes under the TN rail. That TP strap widens up into the band bank's TP pad and down into the varactors' TP pad, and the band bank's TN pad drops to the TN strap on a metal4 tab above it. Each strap meets its pad at the pad's inner end, next to the block's axis. The far pad (TP on the left, TN on the right) takes its strap through a via4 array on a metal4 tab above the MIM, because Magic refuses a via4 that overlaps a subcell's via3. Over its own pad and top plate a near strap widens into the block. Wherever no strap of the other net crosses under it, each rail carries metal4 of its own net under its metal5, tied by via4 over its whole length, which lowers the rails' resistance by about a third. That metal4 stops 1 µm short of each rail's inner edge, so it stays off the metal3 of the CT corridor.
 
@@ -226,7 +230,9 @@ A strap pair that overlaps more has less inductance and puts more capacitance ac
 
 With the R-L-K network that `make rails` also writes (`build/rails/kt_rails.spice`) added to the extracted core, the rails bench (`signoff sim signoff/kobold_tank.toml rails` at tt, ss_cold and ff_hot, both bands, VTUNE 0.2 and 1.6 V) finds one mode at every point and lowers the main mode by 0.27 to 0.33 %.
 
-CT leaves the top edge on metal3 between the rails and meets the band bank's CT 2 µm below the port. It runs down the corridor under the rails, crossing under the metal4 straps, turns left under the bottom edge of kt_fixed just above the pair's straps, and runs down the left side of the pair to RCM. The keeper's CT joins RCM's upper head from the right, and VDD reaches its lower head. VDD enters at the right edge with the tail's VDD, crosses over the tail on metal2 and climbs on metal3 left of the pair to RCM and kt_fixed. CS is a metal4 plate from the pair's two pins down to the tail's pin. VG rises on metal3 in the gap between kt_pair and kt_varactor into the pair's gate line, and ENB crosses over the tail on metal2 to the keeper. VTUNE and VREF leave the varactors' bottom edge for the right edge. BAND runs from the band bank down the core's right edge on metal4 and under the tail to the tail's BAND pin and the bottom edge. Metal1 straps tie each block's VSS ring to the tail's ring.
+CT leaves the top edge on metal3 between the rails and meets the band bank's CT 2 µm below the port. It runs down the corridor under the rails, crossing under the metal4 straps, turns left under the bottom edge of kt_fixed just above the pair's straps, and runs down the left side of the pair to RCM. The keeper's CT joins RCM's upper head from the right, and VDD reaches its lower head. From that head CT also runs right, below the pair, and drops on metal3 (x from 7 to 9 µm) to the tail's CT pin. VDD enters at the right edge with the tail's VDD, crosses over the tail on metal2 and climbs on metal3 left of the pair to RCM and kt_fixed. CS is a metal4 plate from the pair's two pins down to the tail's pin. VG rises on metal3 in the gap between kt_pair and kt_varactor into the pair's gate line. ENB crosses over the tail on metal2 to the lower head of RK and to the drain and gate of MKD. ENK leaves RK's upper head, MKD's source and CK's top plate, which comes down to it on metal4, on a metal2 line, and rises on metal2 to the keeper's gate. CK's bottom plate reaches the tail's ring through a via stack at its right edge. No metal4 of another net lies over CK, whose bottom-plate strip keeps 2.5 µm from the CS plate. VTUNE and VREF leave the varactors' bottom edge for the right edge. BAND runs from the band bank down the core's right edge on metal4 and under the tail to the tail's BAND pin and the bottom edge. Metal1 straps tie each block's VSS ring to the tail's ring.
+
+RK is drawn as three segments of 21.3 µm and extracts at 60.0 µm. MKD lies about 10 µm from the tail's ring, so it needs no tap of its own for Magic's latch-up rule.
 
 | Port | Layer | Place (µm) |
 |---|---|---|
@@ -242,7 +248,7 @@ CT leaves the top edge on metal3 between the rails and meets the band bank's CT 
 | VREF | metal3 | right edge, y from 237.5 to 238.5 |
 | VTUNE | metal2 | right edge, y from 239.0 to 240.0 |
 
-The core is signed off alone by `signoff run signoff/kt_core.toml`: Magic's and KLayout's DRC, LVS against the schematic (76 devices after parallel merging, 11 ports), extraction with capacitance only (20.72 pF of wiring in all), and the core's start-up loop gain with the inductor model and the buffer as its load. Every check passes on this drawing, and the loop-gain row gives 2.448 at ss_cold, band 0, VTUNE 1.6 V (sign-off run of commit 3a4edcf). The planted layout fault moves the via4 array of the right-hand TP strap under the TN rail, which shorts TP to TN, and LVS finds it. `doc/plots/kt_core_layout.png` shows the whole core.
+The core is signed off alone by `signoff run signoff/kt_core.toml`: Magic's and KLayout's DRC, LVS against the schematic (80 devices after parallel merging, 11 ports), extraction with capacitance only (20.81 pF of wiring in all), and the core's start-up loop gain with the inductor model and the buffer as its load. Every check passes on this drawing, and the loop-gain row gives 2.441 at ss_cold, band 0, VTUNE 1.6 V, its lowest of the four points (`signoff run signoff/kt_core.toml -j 4` on the drawing with MSB and the keeper's gate network). The planted layout fault moves the via4 array of the right-hand TP strap under the TN rail, which shorts TP to TN, and LVS finds it. `doc/plots/kt_core_layout.png` shows the whole core as it was drawn before MSB and the keeper's gate network were added.
 
 The straps add capacitance across the tank. In the extracted core TP and TN are coupled by 184.2 fF, against 115.6 fF with the straps side by side and 25.8 fF when the blocks were stacked on the axis, while the rails no longer pass over CR, which gave each tank node about 66 fF to VREF. The straps of the two nets are not alike, so TP sees 54.3 fF to VSS and TN 43.8 fF. With these straps and 37 gates a row in kt_fixed, the osc bench put the bottom of the low band (band 1, VTUNE 1.6 V) at 2.1866 GHz at ss_cold, below the 2.21 GHz that the project keeps, so kt_fixed's MOS capacitors went to 29 gates a row, which moves both bands up together.
 
