@@ -8,7 +8,7 @@ LAYOUTS := layout/kt_pair.tcl layout/kt_band.tcl layout/kt_varactor.tcl layout/k
 SIM := build/signoff/kobold_tank.sim
 RECORDS := doc/records
 
-.PHONY: all kit netlist layout layout-plot extract rails osc test pytest signoff records noise-sweep crossings clean $(RECORDS)/noise.txt $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt $(RECORDS)/crossings_loopgain.txt $(RECORDS)/crossings_tail.txt $(RECORDS)/crossings_osc.txt $(RECORDS)/crossings_corrected_osc.txt $(RECORDS)/rails_osc.txt
+.PHONY: all kit netlist layout layout-plot extract rails osc test pytest signoff records noise-sweep crossings clean $(RECORDS)/noise.txt $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt $(RECORDS)/crossings_loopgain.txt $(RECORDS)/crossings_tail.txt $(RECORDS)/crossings_osc.txt $(RECORDS)/crossings_corrected_osc.txt $(RECORDS)/rails_osc.txt $(RECORDS)/vmax_hv.txt
 
 all: osc
 
@@ -89,7 +89,7 @@ signoff: netlist layout extract
 	exit $$status
 
 # Records outside CI; each writes doc/records/NAME.txt with the command that made it
-records: noise-sweep $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt crossings $(RECORDS)/rails_osc.txt
+records: noise-sweep $(RECORDS)/enable.txt $(RECORDS)/powerup.txt $(RECORDS)/supply_step.txt $(RECORDS)/crossing.txt crossings $(RECORDS)/rails_osc.txt $(RECORDS)/vmax_hv.txt
 
 noise-sweep: $(RECORDS)/noise.txt
 
@@ -110,6 +110,10 @@ $(RECORDS)/crossing.txt: netlist
 
 $(RECORDS)/rails_osc.txt: extract
 	scripts/record.sh rec_rails_osc tt,ss_cold,ff_hot $@ "--at band=0,1 --at vtune=0.2,1.6"
+
+# The osc bench at the highest supply over the temperature range, each process with its own passives
+$(RECORDS)/vmax_hv.txt: extract
+	scripts/record.sh osc tt,ss_cold,ff_hot $@ "--at vdd=1.98 --at temp=-40,27,85 --at band=0,1 --at vtune=0.2,1.6"
 
 # Shortest benches at the crossings of the specification's ranges
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rcl_lv,ss_rcl_hv,ff_rch_lv,ff_rch_hv,ff_rcl_cold_hv

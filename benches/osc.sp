@@ -26,10 +26,10 @@ xclp outp 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 
 * start-up noise across the tank, seeded by the run's seed
-* 2 uA rms held for 10 ps is 8.9 pA/rtHz, white to well past 3f0. The thermal noise of the
-* inductor's own loss (307 ohm across the tank at 2.44 GHz) is 6.5 pA/rtHz at -40 C and 8.0 pA/rtHz
-* at 85 C, so the oscillation grows from at least the tank's own noise.
-ikick xdut.tp xdut.tn dc 0 trrandom(2 10p 0 2u 0)
+* 3 uA rms held for 10 ps is 13.4 pA/rtHz, white to well past 3f0. The thermal noise of the tank's
+* own loss is at most 9.2 pA/rtHz (236 ohm at 85 C in band 1 at VTUNE 1.6 V, loopgain bench of the
+* crossings), so the oscillation grows from more than the tank's own noise.
+ikick xdut.tp xdut.tn dc 0 trrandom(2 10p 0 3u 0)
 
 .control
 set num_threads=1
