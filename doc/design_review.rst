@@ -230,8 +230,9 @@ Review of the first circuit
      - The keeper turns off before the pair conducts, so CT still steps at EN.
      - margin
      - R_g is 5 kohm and the VG replica carries 400 uA, so the pair conducts within
-       about 20 ns of EN.
-     - ``doc/records/enable.txt`` logs the gate voltage and frequency after EN.
+       about 20 ns of EN, and the keeper's gate follows ENB through about 58 ns (L13).
+     - ``doc/records/enable.txt`` logs the gate voltage and frequency after EN (first
+       circuit); the osc rows' vmax from EN's rise (L13).
    * - V6
      - The main cascode sits in triode at ff, 85 C, with VC taken from VDD through a
        resistor.
@@ -402,8 +403,8 @@ The drawn core was read as layout scripts, netlists and benches, its clean-clone
 repeated, and short runs were made on its extracted netlist with the tank rails' inductance
 added as a network computed from the drawn geometry, with the MIM overlap removed, and with
 injections at 1 MHz into VREF, CT and the tail during oscillation (L1 to L6). The revised plan
-was then read by one more reader with no part in it, by hand calculation (L7 to L12). Rows whose
-part is not built yet say so in their last column.
+was then read by one more reader with no part in it, by hand calculation (L7 to L12). L13 came from an osc run at a corner that no configuration
+held. Rows whose part is not built yet say so in their last column.
 
 .. list-table::
    :header-rows: 1
@@ -510,9 +511,13 @@ part is not built yet say so in their last column.
        into the pair falls from 22.0 to 8.6 pA/rtHz in band 0 and from 24.6 to 10.7 pA/rtHz
        in band 1 (tail2f0 bench at VTUNE 0.9 V, on the stacked core's extraction without
        the capacitors and on the redrawn core's with them). 10 pF would cut more but raised
-       vmax to 1.9793 V at ff_hot in a scratch run. With 5 pF the tank's start-up peak at
-       ss, 85 C, 1.98 V with res and cap low reaches 1.9800 V on the MIM-corrected copy
-       (1.9784 V on the kit's extraction, 1.9768 V with the rails' network), which stays
-       listed; raising RCM cured it but cost 2.2 dB of the tail's FM term at ss_cold.
+       vmax to 1.9793 V at ff_hot in a scratch run. With 5 pF the tank's peak at ss, 85 C,
+       1.98 V with res and cap low stays below the EN pin's 1.9768 V on the MIM-corrected
+       copy, since band 0's centre tap sits as low as band 1's (L13).
      - the tail2f0 bench and its row tail_2f0_pair_pa at every corner in both bands; the osc
        rows with the capacitors; record ``doc/records/crossings_corrected_osc.txt``.
+   * - L13
+     - TN reached 2.029 V at ff, -40 C, 1.98 V, res and cap low, band 0.
+     - blocks
+     - MSB steers the slice into CT in band 0; the keeper's gate lags ENB by about 58 ns.
+     - crossing_vmax_fast_cold_v; ``doc/records/vmax_hv.txt``.

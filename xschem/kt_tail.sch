@@ -24,9 +24,10 @@ a quarter of MC} 1900 695 0 1 0.25 0.25 {}
 T {slice switch, on
 in the low band} 1740 470 0 0 0.25 0.25 {}
 T {steers the slice into CT in the high band,
-off in the low band where BGT is above CT,
-wide so that MCS stays in saturation with
-the slice's 0.8 mA at 1.62 V} 1720 545 0 1 0.25 0.25 {}
+off in the low band where BGT is above CT;
+passes the whole slice at 1.98 V, but less
+than half at ss, -40 C, 1.62 V, where its
+gate drive is CT itself} 1720 545 0 1 0.25 0.25 {}
 T {gate divider, 60 mV
 below the pin} 2090 400 0 0 0.25 0.25 {}
 T {lower leg of the

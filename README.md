@@ -15,46 +15,47 @@ The core (pair, divider, varactors with their coupling capacitors, band bank, fi
         ├── kt_band:     C_b 0.50 pF ─ nfet switch on BAND ─ C_b ───────┤  off bias from CT
         ├── kt_fixed:    CX 5.6 pF ─ nfet MOS capacitor (290 µm, gate at 0.78 VDD) per node, about 1.0 pF in series
         ├── kt_pair:     M1, M2 300 µm; C1 1.46 pF to the opposite gate, C2 to VSS; R_g 5 kΩ from VG
-        │                CSA, CSB 2.5 pF each from CS to VSS; keeper nfet from CT to CS, on while EN is low
+        │                CSA, CSB 2.5 pF each from CS to VSS; keeper nfet from CT to CS, gate on ENK
         │   kt_tail:     long-channel IREF mirror (L 7.5 µm), RC filter in its gates, filtered cascode bias,
-        │                cascode, BAND slice, EN inverter; gives VG, NBIAS, ENB
+        │                cascode, BAND slice into CS (band 1) or CT (band 0), EN inverter; gives VG, NBIAS, ENB
+        │   keeper gate: ENK follows ENB through RK 59 kΩ and CK 0.98 pF; nfet diode MKD from ENB to ENK
         └── kt_buffer:   input MIM divider, CS nfet pair on NBIAS, poly loads ── OUTP / OUTN (100 fF each)
 ```
 
 ## Results
 
-The rows of the specification that name extracted transistors are judged on the extracted core (`make extract`, fingers merged) with the inductor model attached and the buffer's schematic. The figures below come from `signoff run` of each configuration on this machine (commit 3a4edcf, whose design the later commits keep; the clean-clone CI run of commit 44a86a2 gave the same figures), at the corners of the specification: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot (ff, 1.98 V, 85 °C, res and cap low). Where a row holds at several points, the worst is given.
+The rows of the specification that name extracted transistors are judged on the extracted core (`make extract`, fingers merged) with the inductor model attached and the buffer's schematic. The figures below come from `make signoff`, which runs `signoff run` on each configuration, on this machine (commit defff21, whose design the later commits keep), at the corners of the specification: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot (ff, 1.98 V, 85 °C, res and cap low). Where a row holds at several points, the worst is given.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| function_typical | 2.2 to 2.7 GHz | 2.3435 GHz (band 1), 2.4625 GHz (band 0) | tt, VTUNE 0.9 V | osc | met |
-| function_corners | 2.2 to 2.7 GHz | 2.2359 GHz (highest 2.6075 GHz) | ss_cold, band 1, VTUNE 1.6 V | osc | met |
-| startup_ns | at most 1000 ns | 74.7 ns | ss_cold, band 1, VTUNE 1.6 V | osc | met |
-| spur_dbc | at most −40 dBc | −89.3 dBc | ff_hot, band 0, VTUNE 1.6 V | osc | met |
-| startup_ns_mismatch, spur_dbc_mismatch | as above, 10 samples a band | 64.3 ns, −89.3 dBc (20 samples) | tt, VTUNE 0.9 V | osc | met |
-| loop_gain | at least 2 | 2.448 (band 0, VTUNE 1.6 V) | ss_cold | loopgain | met |
+| function_typical | 2.2 to 2.7 GHz | 2.3431 GHz (band 1), 2.4604 GHz (band 0) | tt, VTUNE 0.9 V | osc | met |
+| function_corners | 2.2 to 2.7 GHz | 2.2356 GHz (highest 2.6054 GHz) | ss_cold, band 1, VTUNE 1.6 V | osc | met |
+| startup_ns | at most 1000 ns | 70.7 ns | ff_hot, band 0, VTUNE 1.6 V | osc | met |
+| spur_dbc | at most −40 dBc | −89.7 dBc | ss_cold, band 0, VTUNE 1.6 V | osc | met |
+| startup_ns_mismatch, spur_dbc_mismatch | as above, 10 samples a band | 68.4 ns, −90.8 dBc (20 samples) | tt, VTUNE 0.9 V | osc | met |
+| loop_gain | at least 2 | 2.441 (band 0, VTUNE 1.6 V) | ss_cold | loopgain | met |
 | modes | exactly 1 | 1 | every corner, band and VTUNE end | loopgain | met |
-| f_low_ghz | at most 2.36 GHz | 2.3153 GHz | ff_hot | tuning | met |
-| f_high_ghz | at least 2.50 GHz | 2.5674 GHz | ss_cold | tuning | met |
-| overlap_mhz | at least 20 MHz | 58.4 MHz | ss_cold | tuning | met |
-| swing_mv | at least 300 mV | 780 mV | ff_hot, band 0, VTUNE 1.6 V | osc | met |
-| idd_ma | at most 8 mA at tt | 6.80 mA | tt, band 1, VTUNE 0.2 V | osc | met |
-| pushing_mhz_per_v | at most 30 MHz/V | 12.7 MHz/V | ss_cold, band 1 | pushing | met |
-| vmax_v | at most 1.98 V at 1.98 V | 1.9774 V (the EN pin against the substrate) | ss_cold, 1.98 V | osc | met |
+| f_low_ghz | at most 2.36 GHz | 2.3149 GHz | ff_hot | tuning | met |
+| f_high_ghz | at least 2.50 GHz | 2.5657 GHz | ss_cold | tuning | met |
+| overlap_mhz | at least 20 MHz | 59.7 MHz | ss_cold | tuning | met |
+| swing_mv | at least 300 mV | 774 mV | ff_hot, band 0, VTUNE 1.6 V | osc | met |
+| idd_ma | at most 8 mA at tt | 6.78 mA | tt, band 1, VTUNE 0.2 V | osc | met |
+| pushing_mhz_per_v | at most 30 MHz/V | 9.3 MHz/V | ss_cold, band 1 | pushing | met |
+| vmax_v | at most 1.98 V at 1.98 V | 1.9774 V (the EN pin against the substrate; the tank's own peak stays lower, see below) | ss_cold, 1.98 V | osc | met |
 | filter_corner_khz | at least 300 kHz | 325 kHz | ff_hot | tail | met |
 | pn_1mhz_dbc | at most −114 dBc/Hz | not built | | model | pending |
 | freq_error_pct | at most 1 % | not built | | model | pending |
-| f_db (stretch) | at most 3 dB at tt | 4.97 dB | tt, band 0, VTUNE 0.9 V | noise | printed, unmet |
+| f_db (stretch) | at most 3 dB at tt | 5.05 dB | tt, band 0, VTUNE 0.9 V | noise | printed, unmet |
 | pn_1mhz_dbc_stretch | at most −119 dBc/Hz | not built | | model | printed |
 
 Other figures of the same runs:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Band 1 (low band), VTUNE 1.6 to 0.2 V | 2.2748 to 2.4560 GHz | 2.2359 to 2.4137 GHz | 2.3153 to 2.4806 GHz | tuning |
-| Band 0 (high band), VTUNE 1.6 to 0.2 V | 2.3838 to 2.5962 GHz | 2.3553 to 2.5674 GHz | 2.4163 to 2.6076 GHz | tuning |
+| Band 1 (low band), VTUNE 1.6 to 0.2 V | 2.2742 to 2.4556 GHz | 2.2357 to 2.4134 GHz | 2.3149 to 2.4805 GHz | tuning |
+| Band 0 (high band), VTUNE 1.6 to 0.2 V | 2.3816 to 2.5942 GHz | 2.3537 to 2.5657 GHz | 2.4142 to 2.6055 GHz | tuning |
 | Knee of the tuning curve (knee_v) | 0.2 V | 0.5 V | 0.2 V | tuning |
-| Peak KVCO | 322 MHz/V | 384 MHz/V | 275 MHz/V | tuning |
+| Peak KVCO | 323 MHz/V | 385 MHz/V | 275 MHz/V | tuning |
 | Tail transconductance, band 1 | 43.0 mS | 49.9 mS | 38.6 mS | tail |
 | Tail current noise at 1 MHz, band 1 | 99.7 pA/√Hz | 95.7 pA/√Hz | 105.2 pA/√Hz | tail |
 | Varactor gate per volt of CT at 1 MHz | 0.133 | 0.152 | 0.115 | tail |
@@ -66,45 +67,46 @@ The project's own rows:
 
 | Row | Bound | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| fm_tail_dbc (`kobold_tank.toml`) | at most −124 dBc/Hz, the plan's budget | −122.74 dBc/Hz | tt, band 1, VTUNE 0.9 V | fm | unmet, pending |
+| fm_tail_dbc (`kobold_tank.toml`) | at most −124 dBc/Hz, the plan's budget | −123.28 dBc/Hz | tt, band 1, VTUNE 0.9 V | fm | unmet, pending |
 | tail_2f0_pair_pa | at most 12 pA/√Hz | 11.01 pA/√Hz | ff_hot, band 1, VTUNE 0.9 V | tail2f0 | met |
-| low_edge_margin_ghz | 2.21 to 2.35 GHz | 2.2359 (ss_cold) to 2.3153 GHz (ff_hot) | band 1, VTUNE 1.6 V | osc | met |
-| high_edge_margin_ghz | 2.51 to 2.69 GHz | 2.5674 (ss_cold) to 2.6075 GHz (ff_hot) | band 0, VTUNE 0.2 V | osc | met |
+| low_edge_margin_ghz | 2.21 to 2.35 GHz | 2.2356 (ss_cold) to 2.3151 GHz (ff_hot) | band 1, VTUNE 1.6 V | osc | met |
+| high_edge_margin_ghz | 2.51 to 2.69 GHz | 2.5658 (ss_cold) to 2.6054 GHz (ff_hot) | band 0, VTUNE 0.2 V | osc | met |
 | rails_modes | exactly 1 | 1 | every corner, band and VTUNE end | rails | met |
 | rails_shift_pct | at most 0.5 % | 0.332 % | tt, band 1, VTUNE 1.6 V | rails | met |
-| swing_typical_mv | at least 300 mV | 941 mV | tt, band 1, VTUNE 0.9 V | osc | met |
-| core_loop_gain (`kt_core.toml`, locked) | at least 2 | 2.448 (band 0, VTUNE 1.6 V) | ss_cold | loopgain on kt_core | met |
-| corrected_function (`kt_corrected.toml`) | 2.2 to 2.7 GHz | 2.2478 to 2.6190 GHz | every corner, band and VTUNE end | osc | met |
-| corrected_low_edge_ghz, corrected_high_edge_ghz | 2.21 to 2.35 GHz, 2.51 to 2.69 GHz | 2.2478 to 2.3315 GHz, 2.5755 to 2.6190 GHz | ss_cold to ff_hot | osc | met |
-| crossing_loop_gain (`kt_crossings.toml`) | at least 1.5 | 1.80 | ff, 85 °C, 1.62 V, band 0, VTUNE 1.6 V | loopgain | met |
+| swing_typical_mv | at least 300 mV | 940 mV | tt, band 1, VTUNE 0.9 V | osc | met |
+| core_loop_gain (`kt_core.toml`, locked) | at least 2 | 2.441 (band 0, VTUNE 1.6 V) | ss_cold | loopgain on kt_core | met |
+| corrected_function (`kt_corrected.toml`) | 2.2 to 2.7 GHz | 2.2475 to 2.6169 GHz | every corner, band and VTUNE end | osc | met |
+| corrected_low_edge_ghz, corrected_high_edge_ghz | 2.21 to 2.35 GHz, 2.51 to 2.69 GHz | 2.2475 to 2.3313 GHz, 2.5738 to 2.6169 GHz | ss_cold to ff_hot | osc | met |
+| crossing_loop_gain (`kt_crossings.toml`) | at least 1.5 | 1.76 | ff, 85 °C, 1.62 V, band 0, VTUNE 1.6 V | loopgain | met |
 | crossing_filter_corner_khz | at least 300 kHz | 309 kHz | ss, 85 °C, 1.62 V, res and cap low | tail | met |
-| crossing_low_edge_ghz, crossing_high_edge_ghz | 2.2 to 2.36 GHz, 2.5 to 2.7 GHz | 2.2323 to 2.3182 GHz, 2.5614 to 2.6288 GHz | the six crossings | osc | met |
-| crossing swing and vmax rows | at least 300 mV, at most 1.98 V | 725 mV, 1.9784 V | ff, 85 °C, 1.62 V; ss, 85 °C, 1.98 V, res and cap low, band 0, VTUNE 0.2 V | osc | met |
+| crossing_low_edge_ghz, crossing_high_edge_ghz | 2.2 to 2.36 GHz, 2.5 to 2.7 GHz | 2.2321 to 2.3268 GHz, 2.5573 to 2.6295 GHz | the seven crossings | osc | met |
+| crossing swing rows | at least 300 mV | 723 mV | ff, 85 °C, 1.62 V, band 0, VTUNE 0.2 V | osc | met |
+| crossing vmax rows, with crossing_vmax_fast_cold_v at ff, −40 °C, 1.98 V, res and cap low in both bands at both VTUNE ends | at most 1.98 V | 1.9776 V (the EN pin) | ff, −40 °C, 1.98 V, res and cap high | osc | met |
 
-The crossing's vmax of 1.9784 V is the tank node TN against the substrate during the start-up overshoot, 1.6 mV under the rule. The common-source capacitors raised the swing there, so the tank's peak now sets vmax at that crossing, where the EN pin (1.9776 V) set it before. On the MIM-corrected copy the same point reaches 1.9800 V, and with the rails' network added to that copy it falls back to the EN pin's 1.9768 V (note on the crossing's start-up peak, which also gives why RCM was not raised). It stays listed in `signoff/pending`.
+At 1.98 V the largest terminal voltage at every corner of the specification and every crossing is the EN pin against the substrate, which the bench drives to the supply through 1 kΩ. The records `vmax_hv.txt` (tt, ss_cold and ff_hot, each with its own passives, at 1.98 V and −40, 27 and 85 °C, both bands, both VTUNE ends) and `crossings_corrected_osc.txt` (the crossings on the MIM-corrected copy) find it there at every point. The tank's own peak is highest at ff, −40 °C, 1.98 V with res and cap low, where the centre tap sits highest and the swing is largest: 1.938 V in band 1 at VTUNE 0.2 V at start-up and 1.934 V in steady oscillation, and 1.902 V in band 0 (scratch osc runs of that corner on the kit's extraction that kept their raw files). Before the band slice was steered into CT in band 0 and the keeper's release was delayed, TN reached 2.029 V there (note on the tank's peak at the highest supply). At ss, 85 °C, 1.98 V with res and cap low, band 0, VTUNE 0.2 V, the tank's peak on the corrected copy is 1.871 V (the same kind of scratch run).
 
-The bands keep at least 10 MHz from every edge on both netlists. On the kit's extraction the bottom of the low band lies between 2.2359 GHz (ss_cold) and 2.3153 GHz (ff_hot), against 2.2 and 2.36 GHz, and the top of the high band between 2.5674 and 2.6075 GHz, against 2.5 and 2.7 GHz. On the corrected copy, with the MIM overlap removed, every edge sits 0.4 to 0.7 % higher: 2.2478 to 2.3315 GHz and 2.5755 to 2.6190 GHz. The rails' inductance, which neither netlist holds, takes another 0.30 to 0.37 % off the carrier and 15 to 33 mV off the swing (record `rails_osc.txt`, kit's extraction), which leaves the bottom of the low band at 2.2279 GHz at ss_cold.
+The bands keep at least 10 MHz from every edge on both netlists. On the kit's extraction the bottom of the low band lies between 2.2356 GHz (ss_cold) and 2.3151 GHz (ff_hot), against 2.2 and 2.36 GHz, and the top of the high band between 2.5658 and 2.6054 GHz, against 2.5 and 2.7 GHz. On the corrected copy, with the MIM overlap removed, every edge sits 0.3 to 0.7 % higher: 2.2475 to 2.3313 GHz and 2.5738 to 2.6169 GHz. The rails' inductance, which neither netlist holds, takes another 0.30 to 0.37 % off the carrier and 15 to 33 mV off the swing (record `rails_osc.txt`, kit's extraction), which leaves the bottom of the low band at 2.2276 GHz at ss_cold.
 
 The FM figures at VTUNE 0.9 V (fm bench, same runs):
 
 | FM figure | Band | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Tail current noise at 1 MHz (tail_noise_pa) | 0 | 78 pA/√Hz | 75 pA/√Hz | 82 pA/√Hz |
+| Tail current noise at 1 MHz (tail_noise_pa) | 0 | 78 pA/√Hz | 93 pA/√Hz | 82 pA/√Hz |
 | | 1 | 100 pA/√Hz | 96 pA/√Hz | 105 pA/√Hz |
-| FM sensitivity at 1 MHz (df_di_1mhz_mhz_per_ma) | 0 | 12.8 MHz/mA | 7.5 MHz/mA | 10.7 MHz/mA |
-| | 1 | 10.3 MHz/mA | 9.2 MHz/mA | 8.1 MHz/mA |
-| Tail FM term at 1 MHz (fm_tail_dbc) | 0 | −123.0 dBc/Hz | −127.9 dBc/Hz | −124.2 dBc/Hz |
-| | 1 | −122.7 dBc/Hz | −124.1 dBc/Hz | −124.4 dBc/Hz |
+| FM sensitivity at 1 MHz (df_di_1mhz_mhz_per_ma) | 0 | 12.0 MHz/mA | 4.3 MHz/mA | 9.6 MHz/mA |
+| | 1 | 9.7 MHz/mA | 8.5 MHz/mA | 7.7 MHz/mA |
+| Tail FM term at 1 MHz (fm_tail_dbc) | 0 | −123.6 dBc/Hz | −131.1 dBc/Hz | −125.1 dBc/Hz |
+| | 1 | −123.3 dBc/Hz | −124.8 dBc/Hz | −124.8 dBc/Hz |
 
-The tail's noise at 1 MHz fell by 12 to 14 dB from the first circuit (345 to 518 pA/√Hz), so the tail's FM term lies 8 dB or more below the −114 dBc/Hz that the specification allows for the whole phase noise. It misses the plan's own budget of −124 dBc/Hz at tt by up to 1.3 dB, and stays pending after three recorded attempts. On the redrawn core the sensitivity is 7.5 to 12.8 MHz/mA, against 8.3 to 15.4 MHz/mA on the stacked core, whose worst term was −121.4 dBc/Hz; these runs do not separate the share of the smaller kt_fixed from that of the common-source capacitors. Scratch runs on the stacked core's extraction (note on the tail's noise) show why the term is hard to lower: the tail's noise at 1 MHz is mostly the mirror's channel thermal noise, within about 0.5 dB of what a first-order filter with a corner of 300 kHz or more allows with IREF at 100 µA and the tail's V_DS, and at tt the carrier follows the current-limited amplitude.
+The tail's noise at 1 MHz fell by 12 to 14 dB from the first circuit (345 to 518 pA/√Hz), so the tail's FM term lies 8 dB or more below the −114 dBc/Hz that the specification allows for the whole phase noise. It misses the plan's own budget of −124 dBc/Hz at tt by up to 0.7 dB, and stays pending after three recorded attempts. In band 0 the bench's tail noise now includes the slice, whose current MSB passes into CT, and at ss_cold it reads 93 pA/√Hz against 75 pA/√Hz before. The sensitivity is 4.3 to 12.0 MHz/mA, against 7.5 to 12.8 MHz/mA before the keeper's release was delayed and 8.3 to 15.4 MHz/mA on the stacked core, whose worst term was −121.4 dBc/Hz. The fm bench fits from 450 ns after EN, where less of EN's relaxation now remains, and these runs do not separate that share from the circuit's own. Scratch runs on the stacked core's extraction (note on the tail's noise) show why the term is hard to lower: the tail's noise at 1 MHz is mostly the mirror's channel thermal noise, within about 0.5 dB of what a first-order filter with a corner of 300 kHz or more allows with IREF at 100 µA and the tail's V_DS, and at tt the carrier follows the current-limited amplitude.
 
 The tail's noise at twice the carrier reaches the pair's sources (tail2f0 bench, same runs, VTUNE 0.9 V). The bench holds CS at its operating point for one figure and lets it free for the other, and keeps only the tail stack's share of the .noise current:
 
 | Tail noise current at 2f0 | Band | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Into CS held at its operating point (tail_held_pa) | 0 | 38.2 pA/√Hz | 35.6 pA/√Hz | 40.3 pA/√Hz |
-| | 1 | 42.5 pA/√Hz | 39.6 pA/√Hz | 44.7 pA/√Hz |
-| Into the pair's sources, CS free (tail_pair_pa) | 0 | 8.4 pA/√Hz | 8.0 pA/√Hz | 8.8 pA/√Hz |
+| Into CS held at its operating point (tail_held_pa) | 0 | 38.3 pA/√Hz | 35.7 pA/√Hz | 40.5 pA/√Hz |
+| | 1 | 42.6 pA/√Hz | 39.6 pA/√Hz | 44.7 pA/√Hz |
+| Into the pair's sources, CS free (tail_pair_pa) | 0 | 8.8 pA/√Hz | 8.1 pA/√Hz | 9.4 pA/√Hz |
 | | 1 | 10.5 pA/√Hz | 10.0 pA/√Hz | 11.0 pA/√Hz |
 
 Without CSA and CSB, on the stacked core's extraction, 22.0 pA/√Hz entered the pair at tt in band 0 and 24.6 pA/√Hz in band 1 (the same bench), so at tt the capacitors cut it by 8.4 dB in band 0 and 7.4 dB in band 1. Their cost was taken in scratch osc runs of the stacked core's extraction with the two capacitors added to the netlist (the osc deck of the time with its 1.0 to 2.0 µs window, run in ngspice directly rather than through signoff, decks not kept): at ss_cold, band 1, VTUNE 1.6 V the swing rose from 798 to 854 mV, start-up stayed at 74 ns, the carrier fell 8.5 MHz, the spur stayed below −89 dBc and vmax at 1.98 V stayed at 1.9774 V; at ff_hot, band 0, VTUNE 0.2 V the swing rose from 827 to 874 mV and vmax stayed at 1.9770 V. Twice the capacitance raised vmax to 1.9793 V at ff_hot, so 2.5 pF a side was drawn.
@@ -121,7 +123,7 @@ Without CSA and CSB, on the stacked core's extraction, 22.0 pA/√Hz entered the
 | IREF | bias input | 100 µA into the pin, 0 powers the macro down | current source from VDD, 1 MΩ in parallel |
 | OUTP, OUTN | outputs | differential swing at least 300 mV peak | 100 fF MIM each to VSS |
 
-EN is a fast enable, not a power-down. While EN is low, ENB pulls VG to VSS so the pair is off and its loop gain is zero, and a keeper nfet from CT to the pair's common source carries the tail current, so CT stays where it runs. Removing IREF powers the macro down. The tail settles through its filter and the cascode bias through its own (a time constant of about 2 µs), so EN must rise only after IREF has been applied for at least 10 µs (see the power-up record). When EN rises, the keeper lets go of CS before VG has risen, the tail's gate node is kicked, and the carrier and the swing then relax through the tail filter for about 1.5 µs (note on the tail's settling after EN); at ss_cold in band 1 at VTUNE 0.5 V the carrier moved 2.7 MHz from 250 ns after EN to 2 µs (scratch osc runs of the stacked core's extraction that kept their raw files, read in 100 ns pieces).
+EN is a fast enable, not a power-down. While EN is low, ENB pulls VG to VSS so the pair is off and its loop gain is zero, and a keeper nfet from CT to the pair's common source carries the tail current, so CT stays where it runs. Removing IREF powers the macro down. The tail settles through its filter and the cascode bias through its own (a time constant of about 2 µs), so EN must rise only after IREF has been applied for at least 10 µs (see the power-up record). The keeper's gate follows ENB through about 58 ns (RK and CK), so when EN rises it lets go of CS only after VG and the pair's gates have risen, and the diode MKD turns it on at once when EN falls. The carrier and the swing still relax through the tail filter after EN: from 250 ns after EN to 2 µs the carrier moves by −0.20 MHz at tt (band 1, VTUNE 0.9 V) and +0.87 MHz at ss_cold (band 1, VTUNE 0.5 V), in scratch osc runs of 2.1 µs on the extracted core (note on the tail's settling after EN).
 
 ## Blocks
 
@@ -130,11 +132,11 @@ Each leaf block is an xschem schematic in `xschem/`, drawn with wires in the usu
 | Block | Contents |
 |---|---|
 | kt_pair | M1, M2, divider C1 and C2 per side, gate bias R_g, common-source capacitors CSA and CSB, keeper from CT to the common source |
-| kt_tail | long-channel mirror of one 95 µm unit (reference diode, tail, band slice, pfet-mirror feed), filter resistor, cascodes, cascode bias with its RC filter, band-slice switch, VG replica fed from a pfet mirror, EN divider and inverter |
+| kt_tail | long-channel mirror of one 95 µm unit (reference diode, tail, band slice, pfet-mirror feed), filter resistor, cascodes, cascode bias with its RC filter, band-slice switches (MSW into CS in band 1, the pfet MSB into CT in band 0), VG replica fed from a pfet mirror, EN divider and inverter |
 | kt_varactor | Cc per side, two pfet_01v8 varactors per side (L = 0.15 µm), R_b, VREF decoupling |
 | kt_band | C_b per side, nfet switch and pull-downs, gate divider from BAND, off-state bias to CT |
 | kt_fixed | fixed tank capacitance: per node a coupling MIM and an nfet MOS capacitor (290 µm at L = 0.5 µm) in strong inversion, gates biased at 0.78 VDD |
-| kt_core | the five blocks and RCM |
+| kt_core | the five blocks, RCM, and the keeper's gate network (RK, CK and the diode MKD) |
 | kt_buffer | input MIM divider, CS nfet pair biased from NBIAS, res_high_po loads |
 
 ## Divider ratio
@@ -204,7 +206,7 @@ You need the sign-off command `signoff` (installed on the project's machines), n
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The rails and tail2f0 benches are command benches, which edit the extracted core before they run a deck. The times are for one run of the extracted core, from the run folders of the first sign-off runs above, where the configurations ran one after another and eight runs shared the machine.
+Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The rails and tail2f0 benches are command benches, which edit the extracted core before they run a deck. The times are for one run of the extracted core, from the run folders of the sign-off runs of commit 3a4edcf, where the configurations ran one after another and eight runs shared the machine. Run alone on this machine, one osc run (tt, band 1, VTUNE 0.9 V, on the drawing with MSB and the keeper's gate network) took 83 CPU seconds.
 
 | Bench | Analysis | Figures | Runs in a sign-off | Time a run |
 |---|---|---|---|---|
@@ -218,7 +220,7 @@ Every bench is a plain ngspice deck in `benches/`, with its measurement code in 
 | noise | .ac and .noise over n | f_db | 1 | about 1 s |
 | fm | .ac and .noise at CT with EN high, then a 2.5 µs transient from EN (4 ps step, seeded noise across the tank) with a 45 µA, 1 MHz sine from CS to VSS from 300 ns | tail_noise_pa, df_di_1mhz_mhz_per_ma, fm_tail_dbc, carrier_ghz, deviation_khz | 6 | about 155 s |
 
-The osc bench also runs 12 times in `kt_corrected.toml` and 12 times in `kt_crossings.toml`, and the planted buffer fault reruns one typical point. A whole `.ci/run` (package installs, 337 tests in 151 s, netlists, layout, extraction, and the four sign-off configurations with their planted faults) took 1094 s on this machine's 8 cores and 7,051 CPU seconds (user plus system, which it prints at its end), on a fresh clone of commit 44a86a2 with an empty HOME. The run before the benches were shortened took 2430 s and about 11,750 CPU seconds.
+The osc bench also runs 12 times in `kt_corrected.toml` and 16 times in `kt_crossings.toml`, and the planted buffer fault reruns one typical point. A whole `.ci/run` (package installs, 337 tests in 151 s, netlists, layout, extraction, and the four sign-off configurations with their planted faults) took 1094 s on this machine's 8 cores and 7,051 CPU seconds (user plus system, which it prints at its end), on a fresh clone of commit 44a86a2 with an empty HOME. The run before the benches were shortened took 2430 s and about 11,750 CPU seconds.
 
 The measurements written inside the decks themselves (the tail's corner, gain, g_m and noise, the fm bench's CT response, the noise bench's resonance, divider ratio and loop gain, the tuning bench's periods, the pushing bench's largest slope, the enable record's swing, periods and gate mean, the crossing record's device figures, margins and troughs, the supply-step record's frequency steps and the power-up record's settling time) are tested by `tests/test_decks.py`, which runs each deck unchanged on a stand-in for kt_vco with known answers (`tests/cases/deck_stub_linear.spice`, `tests/cases/deck_stub_oscillating.spice`, `tests/cases/deck_stub_devices.spice`). The tail2f0 bench is tested on a linear stand-in of its own (`tests/cases/tail_2f0_stub_core.spice`), whose tail is one noisy resistor, and the rails bench's netlist edit and network on small netlists. A point where the tank does not oscillate is written as 0 GHz by the tuning deck, which its post rejects, and leaves the pushing deck without a figure.
 
@@ -234,9 +236,10 @@ The records outside CI are in `doc/records/`, each with the command that made it
 
 | Record | What it shows | Result |
 |---|---|---|
-| `rails_osc.txt` | the osc bench with and without the rails' network at both bands and both VTUNE ends of tt, ss_cold and ff_hot (redrawn core's extraction) | the rails lower the carrier by 0.30 to 0.37 % and the swing by 15 to 33 mV; with them the bottom of the low band lies at 2.2279 to 2.3070 GHz and the top of the high band at 2.5593 to 2.5997 GHz |
-| `crossings_corrected_osc.txt` | the crossing configuration's osc bench at its six corners on the MIM-corrected copy (redrawn core) | the bottom of the low band 2.2443 to 2.3344 GHz, the top of the high band 2.5695 to 2.6399 GHz, swing at least 734 mV, vmax at most 1.9800 V (ss, 85 °C, 1.98 V, res and cap low, band 0, VTUNE 0.2 V: the tank's start-up peak, see the note on the crossing's start-up peak) |
-| `tank_capacitance.txt` | the extracted wiring capacitance of the tank and bottom-plate nodes against the estimates they replace (redrawn core) | see below |
+| `rails_osc.txt` | the osc bench with and without the rails' network at both bands and both VTUNE ends of tt, ss_cold and ff_hot (kit's extraction) | the rails lower the carrier by 0.30 to 0.37 % and the swing by 15 to 33 mV; with them the bottom of the low band lies at 2.2276 to 2.3067 GHz and the top of the high band at 2.5577 to 2.5975 GHz |
+| `crossings_corrected_osc.txt` | the crossing configuration's osc bench at its seven corners on the MIM-corrected copy | the bottom of the low band 2.2441 to 2.3430 GHz, the top of the high band 2.5654 to 2.6409 GHz, swing at least 726 mV, vmax at most 1.9776 V, the EN pin at every point |
+| `vmax_hv.txt` | the osc bench at 1.98 V at −40, 27 and 85 °C at tt, ss_cold and ff_hot, each with its own passives, both bands and both VTUNE ends (kit's extraction) | vmax 1.9768 to 1.9776 V, the EN pin at all 36 points; its exit status is 1 because the edge-margin rows, each bound to one band end, are judged at every point of this run |
+| `tank_capacitance.txt` | the extracted wiring capacitance of the tank and bottom-plate nodes against the estimates they replace (redrawn core, before MSB and the keeper's gate network, which do not touch the tank nodes; not rerun) | see below |
 | `noise.txt` | the divider sweep at tt and ss_cold (schematic, before the core was drawn) | the table above |
 | `crossing.txt` | band 1, VTUNE 1.6 V at tt, ss_cold and ff_hot: the pair's g_m and g_ds, the tail's and cascode's V_DS margins and the on device's V_DS at the trough (schematic, which it needs for the device probes) | at ss_cold: g_m 36.0 mS, g_ds 1.64 mS, V_DS 0.130 V at the trough; margins over V_DSsat of at least 0.045 V for the tail and 0.088 V for the cascode |
 | `crossings_loopgain.txt`, `crossings_tail.txt`, `crossings_osc.txt` | the crossing configuration's benches at its six corners (schematic, before the core was drawn, not rerun; the crossing configuration's rows in CI give the redrawn core's figures above) | every row met: loop gain at least 1.71, filter corner at least 317 kHz, the bottom of the low band 2.2252 to 2.3421 GHz, the top of the high band 2.5643 to 2.6634 GHz, swing at least 538 mV, vmax at most 1.9776 V |
@@ -248,4 +251,4 @@ The tank capacitance record shows where the drawn core differs from the capacita
 
 ## Status
 
-The open items are in `signoff/pending`, which CI prints: the tail's FM term (unmet after three attempts, best −122.74 dBc/Hz), the model with its rows and its fault, the datasheet, the VREF filter, and four items of the project's own (the slice cascode's headroom at one crossing, the loop gain when hot, the settling after EN, and the tank's start-up peak at one crossing on the corrected copy). Two faults are planted, each a patch applied to a copy: the width of the buffer's two load resistors typed ten times too wide (`tests/faults/buffer_load_width_slip.patch`, which the swing_typical_mv row must catch on the schematic buffer), and the via4 array of the right-hand TP strap drawn under the TN rail (`tests/faults/tp_rail_vias_dropped.patch`, which LVS must catch as TP shorted to TN). Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.
+The open items are in `signoff/pending`, which CI prints: the tail's FM term (unmet after three attempts, best −123.28 dBc/Hz), the model with its rows and its fault, the datasheet, the VREF filter, and three items of the project's own (the slice cascode's headroom at one crossing, the loop gain when hot, and the settling after EN). Two faults are planted, each a patch applied to a copy: the width of the buffer's two load resistors typed ten times too wide (`tests/faults/buffer_load_width_slip.patch`, which the swing_typical_mv row must catch on the schematic buffer), and the via4 array of the right-hand TP strap drawn under the TN rail (`tests/faults/tp_rail_vias_dropped.patch`, which LVS must catch as TP shorted to TN). Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.

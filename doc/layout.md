@@ -248,7 +248,7 @@ RK is drawn as three segments of 21.3 µm and extracts at 60.0 µm. MKD lies abo
 | VREF | metal3 | right edge, y from 237.5 to 238.5 |
 | VTUNE | metal2 | right edge, y from 239.0 to 240.0 |
 
-The core is signed off alone by `signoff run signoff/kt_core.toml`: Magic's and KLayout's DRC, LVS against the schematic (80 devices after parallel merging, 11 ports), extraction with capacitance only (20.81 pF of wiring in all), and the core's start-up loop gain with the inductor model and the buffer as its load. Every check passes on this drawing, and the loop-gain row gives 2.441 at ss_cold, band 0, VTUNE 1.6 V, its lowest of the four points (`signoff run signoff/kt_core.toml -j 4` on the drawing with MSB and the keeper's gate network). The planted layout fault moves the via4 array of the right-hand TP strap under the TN rail, which shorts TP to TN, and LVS finds it. `doc/plots/kt_core_layout.png` shows the whole core as it was drawn before MSB and the keeper's gate network were added.
+The core is signed off alone by `signoff run signoff/kt_core.toml`: Magic's and KLayout's DRC, LVS against the schematic (80 devices after parallel merging, 11 ports), extraction with capacitance only (20.81 pF of wiring in all), and the core's start-up loop gain with the inductor model and the buffer as its load. Every check passes on this drawing, and the loop-gain row gives 2.441 at ss_cold, band 0, VTUNE 1.6 V, its lowest of the four points (`signoff run signoff/kt_core.toml -j 4` on the drawing with MSB and the keeper's gate network). The planted layout fault moves the via4 array of the right-hand TP strap under the TN rail, which shorts TP to TN, and LVS finds it. `doc/plots/kt_core_layout.png` shows the whole core.
 
 The straps add capacitance across the tank. In the extracted core TP and TN are coupled by 184.2 fF, against 115.6 fF with the straps side by side and 25.8 fF when the blocks were stacked on the axis, while the rails no longer pass over CR, which gave each tank node about 66 fF to VREF. The straps of the two nets are not alike, so TP sees 54.3 fF to VSS and TN 43.8 fF. With these straps and 37 gates a row in kt_fixed, the osc bench put the bottom of the low band (band 1, VTUNE 1.6 V) at 2.1866 GHz at ss_cold, below the 2.21 GHz that the project keeps, so kt_fixed's MOS capacitors went to 29 gates a row, which moves both bands up together.
 

@@ -14,3 +14,5 @@ Scratch runs of that point on the corrected copy, with the schematic edited to m
 | CSA and CSB 1.95 pF | 1.9768 V | 13.6 |
 
 A whole sign-off run with RCM at 144 Ω (drawn, DRC and LVS clean) met every row, but the tail's FM term at ss_cold in band 1 fell from −124.1 to −121.9 dBc/Hz, because the lower centre tap drives the pair deeper into triode at 1.62 V, where the carrier follows the tail current more. Smaller capacitors would let more of the tail's 2f0 noise into the pair. With the rails' network added to the corrected copy (the rails bench's osc mode on a scratch configuration at that crossing), the swing falls from 893 to 867 mV and vmax_v is 1.9768 V, set by the EN pin again. So RCM stays at 139 Ω and the capacitors at 2.5 pF, and the case stays listed as a margin of the project's own.
+
+The point no longer sets vmax. Once the band slice was steered into CT in band 0, band 0's centre tap sits as low as band 1's, and with the keeper's release delayed the start-up overshoot is gone; on the corrected copy the point now gives the EN pin's 1.9768 V (record `crossings_corrected_osc.txt`, note on the tank's peak at the highest supply). RCM stays at 139 Ω and the capacitors at 2.5 pF.

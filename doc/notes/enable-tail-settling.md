@@ -19,4 +19,13 @@ The tuning bench reads each band in one transient, so its first point (VTUNE 1.6
 
 The pushing bench still reads each supply 350 ns after EN, and the fm bench fits from 450 ns after EN, so both carry part of this relaxation. Moving the fm bench's fit window 100 ns earlier changes df_di_1mhz_mhz_per_ma by 0.7 %, five times its fit's standard error, so neither was shortened.
 
-The osc window can start earlier only if EN stops disturbing NB, for example if the keeper holds CS until VG has risen.
+## With the keeper's release delayed
+
+The keeper's gate now follows ENB through about 58 ns (RK and CK, note on the tank's peak at the highest supply), so it lets go of CS only after the pair's gates have risen. At tt CS dips to 0.20 V 20 to 40 ns after EN, and NB is pulled down by 9 mV. The carrier still relaxes through the tail filter, by a quarter to a half of what it did. The figures come from the same 2.1 µs scratch runs of the osc deck, on the extraction of the drawing with MSB and the keeper's gate network and, for comparison, on the extraction before them.
+
+| Point | From 250 ns after EN to 2 µs, keeper delayed | The same runs before |
+|---|---|---|
+| tt, band 1, VTUNE 0.9 V | carrier −0.20 MHz, swing −4.1 mV, supply current −0.03 mA | carrier −0.85 MHz, swing −19.6 mV, supply current −0.13 mA |
+| ss_cold, band 1, VTUNE 0.5 V | carrier +0.87 MHz, swing −8.1 mV, supply current −0.13 mA | carrier +1.86 MHz, swing −11 mV, supply current −0.22 mA |
+
+Here the swing is half the tank's differential peak-to-peak. The osc bench keeps its window from 950 ns after EN.
