@@ -83,7 +83,7 @@ The project's own rows:
 | crossing swing rows | at least 300 mV | 723 mV | ff, 85 °C, 1.62 V, band 0, VTUNE 0.2 V | osc | met |
 | crossing vmax rows, with crossing_vmax_fast_cold_v at ff, −40 °C, 1.98 V, res and cap low in both bands at both VTUNE ends | at most 1.98 V | 1.9776 V (the EN pin) | ff, −40 °C, 1.98 V, res and cap high | osc | met |
 
-At 1.98 V the largest terminal voltage at every corner of the specification and every crossing is the EN pin against the substrate, which the bench drives to the supply through 1 kΩ. The records `vmax_hv.txt` (tt, ss_cold and ff_hot, each with its own passives, at 1.98 V and −40, 27 and 85 °C, both bands, both VTUNE ends) and `crossings_corrected_osc.txt` (the crossings on the MIM-corrected copy) find it there at every point. The tank's own peak is highest at ff, −40 °C, 1.98 V with res and cap low, where the centre tap sits highest and the swing is largest: 1.938 V in band 1 at VTUNE 0.2 V at start-up and 1.934 V in steady oscillation, and 1.902 V in band 0 (scratch osc runs of that corner on the kit's extraction that kept their raw files). Before the band slice was steered into CT in band 0 and the keeper's release was delayed, TN reached 2.029 V there (note on the tank's peak at the highest supply). At ss, 85 °C, 1.98 V with res and cap low, band 0, VTUNE 0.2 V, the tank's peak on the corrected copy is 1.871 V (the same kind of scratch run).
+At 1.98 V the largest terminal voltage at every corner of the specification and every crossing is the EN pin against the substrate, which the bench drives to the supply through 1 kΩ. The records `vmax_hv.txt` (tt, ss_cold and ff_hot, each with its own passives, at 1.98 V and −40, 27 and 85 °C, both bands, both VTUNE ends) and `crossings_corrected_osc.txt` (the crossings on the MIM-corrected copy) find it there at every 1.98 V point. The tank's own peak is highest at ff, −40 °C, 1.98 V with res and cap low, where the centre tap sits highest and the swing is largest: 1.938 V in band 1 at VTUNE 0.2 V at start-up and 1.934 V in steady oscillation, and 1.902 V in band 0 (scratch osc runs of that corner on the kit's extraction that kept their raw files). Before the band slice was steered into CT in band 0 and the keeper's release was delayed, TN reached 2.029 V there (note on the tank's peak at the highest supply). At ss, 85 °C, 1.98 V with res and cap low, band 0, VTUNE 0.2 V, the tank's peak on the corrected copy is 1.871 V (the same kind of scratch run).
 
 The bands keep at least 10 MHz from every edge on both netlists. On the kit's extraction the bottom of the low band lies between 2.2356 GHz (ss_cold) and 2.3151 GHz (ff_hot), against 2.2 and 2.36 GHz, and the top of the high band between 2.5658 and 2.6054 GHz, against 2.5 and 2.7 GHz. On the corrected copy, with the MIM overlap removed, every edge sits 0.3 to 0.7 % higher: 2.2475 to 2.3313 GHz and 2.5738 to 2.6169 GHz. The rails' inductance, which neither netlist holds, takes another 0.30 to 0.37 % off the carrier and 15 to 33 mV off the swing (record `rails_osc.txt`, kit's extraction), which leaves the bottom of the low band at 2.2276 GHz at ss_cold.
 
