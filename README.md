@@ -220,7 +220,7 @@ Every bench is a plain ngspice deck in `benches/`, with its measurement code in 
 | noise | .ac and .noise over n | f_db | 1 | about 1 s |
 | fm | .ac and .noise at CT with EN high, then a 2.5 µs transient from EN (4 ps step, seeded noise across the tank) with a 45 µA, 1 MHz sine from CS to VSS from 300 ns | tail_noise_pa, df_di_1mhz_mhz_per_ma, fm_tail_dbc, carrier_ghz, deviation_khz | 6 | about 155 s |
 
-The osc bench also runs 12 times in `kt_corrected.toml` and 16 times in `kt_crossings.toml`, and the planted buffer fault reruns one typical point. A whole `.ci/run` (package installs, 337 tests in 173 s, netlists, layout, extraction, and the four sign-off configurations with their planted faults) took 1459 s on this machine's 8 cores and 9,111 CPU seconds (user plus system, which it prints at its end), on a fresh clone of commit 4529a6a with an empty HOME, and gave the same figures as the runs above. That is 1.2 % over the 9,000 CPU seconds that the project holds CI to, and stays listed in `signoff/pending`. On this machine one osc run alone costs 66 to 83 CPU seconds.
+The osc bench also runs 12 times in `kt_corrected.toml` and 16 times in `kt_crossings.toml`, and the planted buffer fault reruns one typical point. A whole `.ci/run` (package installs, 337 tests in 173 s, netlists, layout, extraction, and the four sign-off configurations with their planted faults) took 1459 s on this machine's 8 cores and 9,111 CPU seconds (user plus system, which it prints at its end) on a fresh clone of commit 4529a6a with an empty HOME, and 1517 s and 9,600 CPU seconds on a fresh clone of commit 9c6ac4c, which changes only documents; both gave the same figures as the runs above. That is 1.2 to 6.7 % over the 9,000 CPU seconds that the project holds CI to, and stays listed in `signoff/pending`, as does the wall time of the second run, 17 s over 25 minutes. On this machine one osc run alone costs 66 to 83 CPU seconds.
 
 The measurements written inside the decks themselves (the tail's corner, gain, g_m and noise, the fm bench's CT response, the noise bench's resonance, divider ratio and loop gain, the tuning bench's periods, the pushing bench's largest slope, the enable record's swing, periods and gate mean, the crossing record's device figures, margins and troughs, the supply-step record's frequency steps and the power-up record's settling time) are tested by `tests/test_decks.py`, which runs each deck unchanged on a stand-in for kt_vco with known answers (`tests/cases/deck_stub_linear.spice`, `tests/cases/deck_stub_oscillating.spice`, `tests/cases/deck_stub_devices.spice`). The tail2f0 bench is tested on a linear stand-in of its own (`tests/cases/tail_2f0_stub_core.spice`), whose tail is one noisy resistor, and the rails bench's netlist edit and network on small netlists. A point where the tank does not oscillate is written as 0 GHz by the tuning deck, which its post rejects, and leaves the pushing deck without a figure.
 
@@ -251,4 +251,4 @@ The tank capacitance record shows where the drawn core differs from the capacita
 
 ## Status
 
-The open items are in `signoff/pending`, which CI prints: the tail's FM term (unmet after three attempts, best −123.28 dBc/Hz), the model with its rows and its fault, the datasheet, the VREF filter, and four items of the project's own (the slice cascode's headroom at one crossing, the loop gain when hot, the settling after EN, and CI's CPU time, 1.2 % over its bound). Two faults are planted, each a patch applied to a copy: the width of the buffer's two load resistors typed ten times too wide (`tests/faults/buffer_load_width_slip.patch`, which the swing_typical_mv row must catch on the schematic buffer), and the via4 array of the right-hand TP strap drawn under the TN rail (`tests/faults/tp_rail_vias_dropped.patch`, which LVS must catch as TP shorted to TN). Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.
+The open items are in `signoff/pending`, which CI prints: the tail's FM term (unmet after three attempts, best −123.28 dBc/Hz), the model with its rows and its fault, the datasheet, the VREF filter, and four items of the project's own (the slice cascode's headroom at one crossing, the loop gain when hot, the settling after EN, and CI's CPU time, 1.2 to 6.7 % over its bound). Two faults are planted, each a patch applied to a copy: the width of the buffer's two load resistors typed ten times too wide (`tests/faults/buffer_load_width_slip.patch`, which the swing_typical_mv row must catch on the schematic buffer), and the via4 array of the right-hand TP strap drawn under the TN rail (`tests/faults/tp_rail_vias_dropped.patch`, which LVS must catch as TP shorted to TN). Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.
