@@ -68,6 +68,19 @@ def test_roles_from_nets():
     assert found == {"x3": "pair", "x33": "pair", "x6": "tail", "x29": "keeper", "x219": "other"}
 
 
+def test_roles_of_the_drawn_keeper_network():
+    log("the keeper on ENK is the keeper; the slice's pfet to CT is tail, the diode and RK are other")
+    drawn = CORE.replace("X29 CT enb cs", "X29 CT enk cs").replace(
+        ".ends kt_core",
+        "XPSW xtail.ys xtail.bgt CT CT sky130_fd_pr__pfet_01v8 l=0.15 w=5 m=8\n"
+        f"XKD enb enb enk VSS {NFET} l=0.15 w=2 m=1\n"
+        "XRK enk enb VSS sky130_fd_pr__res_high_po_0p35 l=60\n"
+        ".ends kt_core")
+    found = tail_2f0.roles(drawn)
+    assert found == {"x3": "pair", "x33": "pair", "x6": "tail", "x29": "keeper", "x219": "other",
+                     "xpsw": "tail", "xkd": "other", "xrk": "other"}
+
+
 def write_dump(path, parts):
     total = math.sqrt(sum(value ** 2 for value in parts.values()))
     lines = ["frequency = 4.88e+09", "inoise_spectrum = 1e-09", f"onoise_spectrum = {total:e}"]

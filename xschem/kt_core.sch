@@ -11,9 +11,9 @@ exceeds 1.98 V at the top of the high band (vmax row)} 970 280 0 1 0.25 0.25 {}
 T {59 kohm and 0.98 pF in the kit's models at tt,
 about 58 ns, so the keeper lets go of CS only
 after VG and the pair's gates have risen} 2000 310 0 0 0.25 0.25 {}
-T {pulls ENK up at once when EN falls,
-so the keeper takes the tail current
-before CT rises} 1900 390 0 0 0.25 0.25 {}
+T {2 um lifts ENK to 1 V within about 15 ns
+of EN's fall, so the keeper takes the tail
+current before CT rises far} 1900 390 0 0 0.25 0.25 {}
 N 0 -400 220 -400 {lab=TP}
 N 220 -400 460 -400 {lab=TP}
 N 460 -400 720 -400 {lab=TP}

@@ -25,9 +25,10 @@ T {slice switch, on
 in the low band} 1740 470 0 0 0.25 0.25 {}
 T {steers the slice into CT in the high band,
 off in the low band where BGT is above CT;
-passes the whole slice at 1.98 V, but less
-than half at ss, -40 C, 1.62 V, where its
-gate drive is CT itself} 1720 545 0 1 0.25 0.25 {}
+40 um like MSW passes the whole slice at
+1.98 V; at ss, -40 C, 1.62 V its only gate
+drive is CT (about 1 V), and it passes less
+than half of the slice's 0.8 mA} 1720 545 0 1 0.25 0.25 {}
 T {gate divider, 60 mV
 below the pin} 2090 400 0 0 0.25 0.25 {}
 T {lower leg of the

@@ -81,6 +81,7 @@ The project's own rows:
 | crossing_filter_corner_khz | at least 300 kHz | 309 kHz | ss, 85 °C, 1.62 V, res and cap low | tail | met |
 | crossing_low_edge_ghz, crossing_high_edge_ghz | 2.2 to 2.36 GHz, 2.5 to 2.7 GHz | 2.2321 to 2.3268 GHz, 2.5573 to 2.6295 GHz | the seven crossings | osc | met |
 | crossing swing rows | at least 300 mV | 723 mV | ff, 85 °C, 1.62 V, band 0, VTUNE 0.2 V | osc | met |
+| crossing_function_fast_cold_ghz | 2.2 to 2.7 GHz | 2.3268 to 2.6295 GHz | ff, −40 °C, 1.98 V, res and cap low, both bands and VTUNE ends | osc | met |
 | crossing vmax rows, with crossing_vmax_fast_cold_v at ff, −40 °C, 1.98 V, res and cap low in both bands at both VTUNE ends | at most 1.98 V | 1.9776 V (the EN pin) | ff, −40 °C, 1.98 V, res and cap high | osc | met |
 
 At 1.98 V the largest terminal voltage at every corner of the specification and every crossing is the EN pin against the substrate, which the bench drives to the supply through 1 kΩ. The records `vmax_hv.txt` (tt, ss_cold and ff_hot, each with its own passives, at 1.98 V and −40, 27 and 85 °C, both bands, both VTUNE ends) and `crossings_corrected_osc.txt` (the crossings on the MIM-corrected copy) find it there at every 1.98 V point. The tank's own peak is highest at ff, −40 °C, 1.98 V with res and cap low, where the centre tap sits highest and the swing is largest: 1.938 V in band 1 at VTUNE 0.2 V at start-up and 1.934 V in steady oscillation, and 1.902 V in band 0 (scratch osc runs of that corner on the kit's extraction that kept their raw files; note on the tank's peak at the highest supply). At ss, 85 °C, 1.98 V with res and cap low, band 0, VTUNE 0.2 V, the tank's peak on the corrected copy is 1.871 V (the same kind of scratch run).
@@ -123,7 +124,7 @@ Without CSA and CSB, on the stacked core's extraction, 22.0 pA/√Hz entered the
 | IREF | bias input | 100 µA into the pin, 0 powers the macro down | current source from VDD, 1 MΩ in parallel |
 | OUTP, OUTN | outputs | differential swing at least 300 mV peak | 100 fF MIM each to VSS |
 
-EN is a fast enable, not a power-down. While EN is low, ENB pulls VG to VSS so the pair is off and its loop gain is zero, and a keeper nfet from CT to the pair's common source carries the tail current, so CT stays where it runs. Removing IREF powers the macro down. The tail settles through its filter and the cascode bias through its own (a time constant of about 2 µs), so EN must rise only after IREF has been applied for at least 10 µs (see the power-up record). The keeper's gate follows ENB through about 58 ns (RK and CK), so when EN rises it lets go of CS only after VG and the pair's gates have risen, and the diode MKD turns it on at once when EN falls. The carrier and the swing still relax through the tail filter after EN: from 250 ns after EN to 2 µs the carrier moves by −0.20 MHz at tt (band 1, VTUNE 0.9 V) and +0.87 MHz at ss_cold (band 1, VTUNE 0.5 V), in scratch osc runs of 2.1 µs on the extracted core (note on the tail's settling after EN).
+EN is a fast enable, not a power-down. While EN is low, ENB pulls VG to VSS so the pair is off and its loop gain is zero, and a keeper nfet from CT to the pair's common source carries the tail current, so CT stays where it runs. Removing IREF powers the macro down. The tail settles through its filter and the cascode bias through its own (a time constant of about 2 µs), so EN must rise only after IREF has been applied for at least 10 µs (see the power-up record). The keeper's gate follows ENB through about 58 ns (RK and CK), so when EN rises it lets go of CS only after VG and the pair's gates have risen, and the diode MKD lifts its gate to 1 V within about 15 ns when EN falls (scratch osc run at ss, 85 °C, 1.98 V). The carrier and the swing still relax through the tail filter after EN: from 250 ns after EN to 2 µs the carrier moves by −0.20 MHz at tt (band 1, VTUNE 0.9 V) and +0.87 MHz at ss_cold (band 1, VTUNE 0.5 V), in scratch osc runs of 2.1 µs on the extracted core (note on the tail's settling after EN).
 
 ## Blocks
 
@@ -206,7 +207,7 @@ You need the sign-off command `signoff` (installed on the project's machines), n
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The rails and tail2f0 benches are command benches, which edit the extracted core before they run a deck. The times are for one run of the extracted core, from the run folders of the sign-off runs of commit 3a4edcf, where the configurations ran one after another and eight runs shared the machine. Run alone on this machine, one osc run (tt, band 1, VTUNE 0.9 V, on the drawing with MSB and the keeper's gate network) took 83 CPU seconds.
+Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The rails and tail2f0 benches are command benches, which edit the extracted core before they run a deck. The times are for one run of the extracted core, from the run folders of the sign-off runs of commit 3a4edcf, where the configurations ran one after another and eight runs shared the machine. Run alone on this machine, one osc run (a scratch run of the deck at tt, band 1, VTUNE 0.9 V, on the drawing with MSB and the keeper's gate network) took 83 CPU seconds.
 
 | Bench | Analysis | Figures | Runs in a sign-off | Time a run |
 |---|---|---|---|---|
@@ -220,7 +221,7 @@ Every bench is a plain ngspice deck in `benches/`, with its measurement code in 
 | noise | .ac and .noise over n | f_db | 1 | about 1 s |
 | fm | .ac and .noise at CT with EN high, then a 2.5 µs transient from EN (4 ps step, seeded noise across the tank) with a 45 µA, 1 MHz sine from CS to VSS from 300 ns | tail_noise_pa, df_di_1mhz_mhz_per_ma, fm_tail_dbc, carrier_ghz, deviation_khz | 6 | about 155 s |
 
-The osc bench also runs 12 times in `kt_corrected.toml` and 16 times in `kt_crossings.toml`, and the planted buffer fault reruns one typical point. A whole `.ci/run` (package installs, 337 tests in 173 s, netlists, layout, extraction, and the four sign-off configurations with their planted faults) took 1459 s on this machine's 8 cores and 9,111 CPU seconds (user plus system, which it prints at its end) on a fresh clone of commit 4529a6a with an empty HOME, and 1517 s and 9,600 CPU seconds on a fresh clone of commit 9c6ac4c, which changes only documents; both gave the same figures as the runs above. That is 1.2 to 6.7 % over the 9,000 CPU seconds that the project holds CI to, and stays listed in `signoff/pending`, as does the wall time of the second run, 17 s over 25 minutes. On this machine one osc run alone costs 66 to 83 CPU seconds.
+The osc bench also runs 12 times in `kt_corrected.toml` and 16 times in `kt_crossings.toml`, and the planted buffer fault reruns one typical point. A whole `.ci/run` (package installs, 337 tests in 173 s, netlists, layout, extraction, and the four sign-off configurations with their planted faults) took 1459 s on this machine's 8 cores and 9,111 CPU seconds (user plus system, which it prints at its end) on a fresh clone of commit 4529a6a with an empty HOME, and 1517 s and 9,600 CPU seconds on a fresh clone of commit 9c6ac4c, which changes only documents; both gave the same figures as the runs above. That is 1.2 to 6.7 % over the 9,000 CPU seconds that the project holds CI to, and stays listed in `signoff/pending`, as does the wall time of the second run, 17 s over 25 minutes. On this machine one osc run alone costs 70 to 83 CPU seconds (two scratch runs of the bench's deck).
 
 The measurements written inside the decks themselves (the tail's corner, gain, g_m and noise, the fm bench's CT response, the noise bench's resonance, divider ratio and loop gain, the tuning bench's periods, the pushing bench's largest slope, the enable record's swing, periods and gate mean, the crossing record's device figures, margins and troughs, the supply-step record's frequency steps and the power-up record's settling time) are tested by `tests/test_decks.py`, which runs each deck unchanged on a stand-in for kt_vco with known answers (`tests/cases/deck_stub_linear.spice`, `tests/cases/deck_stub_oscillating.spice`, `tests/cases/deck_stub_devices.spice`). The tail2f0 bench is tested on a linear stand-in of its own (`tests/cases/tail_2f0_stub_core.spice`), whose tail is one noisy resistor, and the rails bench's netlist edit and network on small netlists. A point where the tank does not oscillate is written as 0 GHz by the tuning deck, which its post rejects, and leaves the pushing deck without a figure.
 

@@ -12,8 +12,8 @@ The osc deck's start-up stimulus (3 nA rms held for 10 ps, about 13 fA/√Hz) la
 
 ## Fix
 
-- MSB, a pfet W = 40 µm beside the slice switch MSW, takes the slice's current into CT when BAND is low, with its gate on the switch's gate divider BGT and its n-well on CT. At 1.98 V, where the rule binds, RCM then carries the same current in both bands and CT sits at band 1's level in band 0 too. At ss, −40 °C, 1.62 V its gate drive is only CT itself, about 1 V, and band 0 draws 0.45 mA less than band 1 there (record `rails_osc.txt`), so it passes less than half the slice. RCM is unchanged, so band 1, where the tail's FM term and the pushing are worst, keeps its operating point.
-- The keeper's gate (net ENK) follows ENB through RK (res_high_po, 60 µm) and CK (22 × 22 µm MIM), about 58 ns, so the keeper lets go of CS only after the pair's gates have risen. The nfet diode MKD across RK turns the keeper on at once when EN falls.
+- MSB, a pfet W = 40 µm beside the slice switch MSW, takes the slice's current into CT when BAND is low, with its gate on the switch's gate divider BGT and its n-well on CT. At 1.98 V, where the rule binds, RCM then carries the same current in both bands and CT sits at band 1's level in band 0 too. At ss, −40 °C, 1.62 V its gate drive is only CT itself, about 1 V, and band 0 draws 0.45 mA less than band 1 there (record `rails_osc.txt`), so it passes less than half of the slice's 0.8 mA. RCM is unchanged, so band 1, where the tail's FM term and the pushing are worst, keeps its operating point.
+- The keeper's gate (net ENK) follows ENB through RK (res_high_po, 60 µm) and CK (22 × 22 µm MIM), about 58 ns, so the keeper lets go of CS only after the pair's gates have risen. The nfet diode MKD across RK lifts ENK to 1 V within about 15 ns when EN falls (ss, 85 °C, 1.98 V, band 1, VTUNE 1.6 V), so the keeper takes the tail current before CT rises far: CT rose from about 1.35 to 1.67 V there in the scratch run of the last row of the table below, against 1.93 V without MKD.
 
 Scratch runs at the failing corner, with the devices added to the kit's extraction by hand (osc deck with 2 µA of start-up noise, band 0 at VTUNE 0.2 V unless named):
 
@@ -25,7 +25,7 @@ Scratch runs at the failing corner, with the devices added to the kit's extracti
 | both, without MKD | 1.9768 V (EN pin) here, but 1.995 V at ss, 85 °C, 1.98 V with res and cap high in band 1: CT rose to 1.93 V after EN fell and lifted kt_fixed's gate bias | 1.896 V |
 | both, with MKD | 1.9768 V (EN pin) | 1.896 V |
 
-MSB was 10 µm wide in the runs of the third row and in those of the fourth at this corner, and 40 µm in the fourth row's run at ss, 85 °C, in the last row and in the drawing.
+MSB was 10 µm wide in the runs of the third row and in those of the fourth at this corner, and 40 µm in the fourth row's run at ss, 85 °C, in the last row and in the drawing. RK was 26 µm long (about 25 ns) in the second row's run and 60 µm in the others.
 
 ## Result
 
