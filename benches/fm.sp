@@ -25,9 +25,10 @@ xdut vdd 0 en band vtune vref iref outp outn kt_vco
 xclp outp 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 
-* start-up noise across the tank, seeded by the run's seed
-* 3 nA rms in 10 ps steps is 13 fA/rtHz, some 55 dB below the tank's own noise. It only starts the
-* oscillation, which the 45 uA injection at 1 MHz then modulates.
+* a constant current across the tank
+* trrandom held for 10 ps under the deck's 4 ps step keeps one value for the whole run, a few nA
+* that add no noise; the oscillation starts from EN's step, and the 45 uA injection at 1 MHz then
+* modulates it.
 ikick xdut.tp xdut.tn dc 0 trrandom(2 10p 0 3n 0)
 
 * tail modulation from CS to VSS, starting at zero phase once the carrier has settled

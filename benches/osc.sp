@@ -26,10 +26,11 @@ xclp outp 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 
 * start-up noise across the tank, seeded by the run's seed
-* 3 uA rms held for 10 ps is 13.4 pA/rtHz, white to well past 3f0. The thermal noise of the tank's
-* own loss is at most 9.2 pA/rtHz (236 ohm at 85 C in band 1 at VTUNE 1.6 V, loopgain bench of the
+* White noise in samples of 3 uA rms 10 ps apart, which ngspice joins by straight lines: 2.45 uA rms
+* and 13.4 pA/rtHz one-sided, flat to within 0.2 dB up to 3f0. The thermal noise of the tank's own
+* loss is at most 9.2 pA/rtHz (236 ohm at 85 C in band 1 at VTUNE 1.6 V, loopgain bench of the
 * crossings), so the oscillation grows from more than the tank's own noise.
-ikick xdut.tp xdut.tn dc 0 trrandom(2 10p 0 3u 0)
+ikick xdut.tp xdut.tn dc 0 trnoise(3u 10p 0 0)
 
 .control
 set num_threads=1
