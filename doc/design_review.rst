@@ -521,3 +521,8 @@ held. Rows whose part is not built yet say so in their last column.
      - blocks
      - MSB steers the slice into CT in band 0; the keeper's gate lags ENB by about 58 ns.
      - crossing_vmax_fast_cold_v; ``doc/records/vmax_hv.txt``.
+   * - L14
+     - Filter corner 269.9 kHz at ss_cold in band 0: the pfet MSB starved the slice.
+     - blocks
+     - MSB is an nfet on a band inverter's output BGN; MBC holds BGN against BGT.
+     - filter_corner_bands_khz; crossing_filter_corner_khz in both bands.

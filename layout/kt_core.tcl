@@ -216,7 +216,7 @@ set y_keeper [expr {$y_pair - 53.3}]
 rect metal3 [expr {$x_pair - 1.2}] [expr {$y_rcm + 0.8}] [expr {$x_pair + 1.2}] [expr {$y_keeper + 0.5}]
 rect metal3 $x_rcm [expr {$y_rcm + 0.8}] 9.0 [expr {$y_rcm + 2.6}]
 
-# Drop CT to the tail's pin for the slice steering pfet
+# Drop CT to the tail's pin for the slice steering nfet
 rect metal3 7.0 234.0 9.0 [expr {$y_rcm + 2.6}]
 
 # Run VDD from the right edge over the tail to the left side

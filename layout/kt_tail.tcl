@@ -158,8 +158,8 @@ set unit [make_device nfet_01v8 {w 9.5 l 7.5 nf 4 guard 0 botc 0}]
 set cascode [make_device nfet_01v8 {w 5 l 0.15 nf 108 guard 0}]
 set slice [make_device nfet_01v8 {w 5 l 0.15 nf 54 guard 0}]
 set switch [make_device nfet_01v8 {w 5 l 0.15 nf 8 guard 0}]
-set steering [make_device pfet_01v8 {w 5 l 0.15 nf 8 guard 0}]
 set mos_cap [make_device nfet_01v8 {w 10 l 12 nf 10 guard 0}]
+set band_mos_cap [make_device nfet_01v8 {w 5 l 10 nf 2 guard 0}]
 set diode [make_device nfet_01v8 {w 2.3 l 0.25 nf 1 guard 0}]
 set replica [make_device nfet_01v8 {w 4.43 l 0.15 nf 12 guard 0}]
 set pull_down [make_device nfet_01v8 {w 4 l 0.15 nf 1 guard 0}]
@@ -290,17 +290,24 @@ foreach {net letter} {X T XS S PD N NB T IREF R} {
     rect metal2 $left $b1 $right $b2
 }
 
-# Place the cascodes, the slice switch, its steering pfet and the VCF capacitor
+# Place the cascodes, the slice switch, its steering nfet, the band inverter and the VCF capacitor
 set y_cascode 202.8
 set y_switch 209.5
 set x_steering 8.0
 set y_steering 217.5
 set y_mos_cap 228.0
+set x_inverter 24.0
+set y_inverter_n 219.0
+set y_inverter_p 213.0
+set x_band_mos_cap 44.0
 place $cascode MC1 -42.0 $y_cascode
 place $slice MCS 0 $y_cascode
 place $cascode MC2 42.0 $y_cascode
 place $switch MSW 0 $y_switch
-place $steering MSB $x_steering $y_steering
+place $switch MSB $x_steering $y_steering
+place $pull_down MBN $x_inverter $y_inverter_n
+place $pull_up MBP $x_inverter $y_inverter_p
+place $band_mos_cap MBC $x_band_mos_cap $y_switch
 place $mos_cap MCV1 -62.0 $y_mos_cap
 place $mos_cap MCV2 62.0 $y_mos_cap
 
@@ -517,32 +524,89 @@ rect metal3 -130.35 212.9 0.35 213.7
 via_stack 0 213.3 metal3
 rect metal1 -0.35 [expr {$y_switch + 2.66}] 0.35 213.0
 
-# Wire the steering pfet
-# Its drains (YS) drop on metal2 to the drain band of MCS, and its
-# sources rise on metal3 to CT at the top edge. BGT runs on from the
-# switch to a gate rail on each side, joined at the left end.
+# Wire the steering nfet
+# Its YS stripes drop on metal2 to the drain band of MCS, and its CT
+# stripes rise on metal3 to CT at the top edge. Its gate rails are joined
+# at the right end, where BGN arrives on metal2 from the band inverter.
 lassign [stripe_bands $x_steering $y_steering 9 0.48 2.5 high] x1 x2
 rect metal2 7.0 [expr {$y_cascode + 0.2}] 9.0 [expr {$y_steering - 2.0}]
 rect metal3 $x1 [expr {$y_steering + 0.2}] $x2 [expr {$y_steering + 2.45}]
 rect via2 [expr {$x1 + 0.05}] [expr {$y_steering + 0.25}] [expr {$x2 - 0.05}] [expr {$y_steering + 2.4}]
 rect metal3 7.0 [expr {$y_steering + 2.45}] 9.0 $block_top
 pin CT metal3 7.0 [expr {$block_top - 0.5}] 9.0 $block_top
-gate_rail 5.2 10.25 $y_steering 2.5 1
-gate_rail 5.2 10.25 $y_steering 2.5 -1
-rect metal1 5.2 212.95 5.6 [expr {$y_steering + 3.1}]
-rect metal3 0 212.9 5.75 213.7
-via_stack 5.4 213.3 metal3
+gate_rail 5.6 10.8 $y_steering 2.5 1
+gate_rail 5.6 10.8 $y_steering 2.5 -1
+rect metal1 10.4 [expr {$y_steering - 3.1}] 10.8 [expr {$y_steering + 3.1}]
+rect via1 10.47 [expr {$y_steering - 3.05}] 10.73 [expr {$y_steering - 2.71}]
+rect metal2 10.4 [expr {$y_steering - 3.15}] [expr {$x_band_mos_cap - 11.3}] [expr {$y_steering - 2.65}]
 
-# Tie the n-well of the steering pfet to CT through an n-tap at its right
-rect nwell 5.0 213.9 11.7 221.1
+# Tie the steering nfet's substrate to VSS through a p-tap at its left,
+# which climbs on metal2 to the VSS plate of MCV
+foreach layer {psd locali metal1} {
+    rect $layer 4.4 [expr {$y_steering - 2.5}] 4.9 [expr {$y_steering + 2.5}]
+}
+foreach layer {psc mcon} {
+    rect $layer 4.565 [expr {$y_steering - 2.335}] 4.735 [expr {$y_steering + 2.335}]
+}
+rect via1 4.52 [expr {$y_steering - 2.3}] 4.78 [expr {$y_steering + 2.3}]
+rect metal2 4.4 [expr {$y_steering - 2.4}] 4.9 [expr {$y_mos_cap - 4.4}]
+
+# Wire the band inverter
+# BGT comes from the switch's upper gate rail on metal1 and joins the
+# four gate rails at their left end. The drains (stripe 0 of each) meet on
+# metal2 as BGN; the nfet's source and a p-tap at its right climb to the
+# VSS plate of MCV, and the pfet's source meets VDD, which arrives on metal3 from the n-well ring
+# of the bias pfets, at an n-tap on its right.
+set x_gates [expr {$x_inverter - 1.1}]
+rect metal1 2.9 [expr {$y_switch + 2.66}] [expr {$x_gates + 0.4}] [expr {$y_switch + 3.1}]
+rect metal1 $x_gates [expr {$y_switch - 1.6}] [expr {$x_gates + 0.4}] [expr {$y_inverter_n + 2.6}]
+lassign [stripe_bands $x_inverter $y_inverter_n 2 0.44 2.0 low] x1 x2
+gate_rail $x_gates $x2 $y_inverter_n 2.0 1
+gate_rail $x_gates $x2 $y_inverter_n 2.0 -1
+rect metal2 $x1 [expr {$y_inverter_n + 0.2}] $x2 [expr {$y_mos_cap - 4.4}]
+lassign [stripe_bands $x_inverter $y_inverter_p 2 0.44 1.0 high] x1 x2
+gate_rail $x_gates $x2 $y_inverter_p 1.0 1
+gate_rail $x_gates $x2 $y_inverter_p 1.0 -1
+rect metal2 $x1 [expr {$y_inverter_p + 0.2}] $x2 [expr {$y_inverter_n - 0.2}]
+foreach layer {psd locali metal1} {
+    rect $layer [expr {$x_inverter + 1.0}] [expr {$y_inverter_n - 2.0}] [expr {$x_inverter + 1.5}] [expr {$y_inverter_n + 2.0}]
+}
+foreach layer {psc mcon} {
+    rect $layer [expr {$x_inverter + 1.165}] [expr {$y_inverter_n - 1.835}] [expr {$x_inverter + 1.335}] [expr {$y_inverter_n + 1.835}]
+}
+rect via1 [expr {$x_inverter + 1.12}] [expr {$y_inverter_n - 1.8}] [expr {$x_inverter + 1.38}] [expr {$y_inverter_n + 1.8}]
+rect metal2 [expr {$x_inverter + 1.0}] [expr {$y_inverter_n - 1.9}] [expr {$x_inverter + 1.5}] [expr {$y_mos_cap - 4.4}]
+set x_vdd [expr {$x_inverter + 2.0}]
+rect metal2 $x1 [expr {$y_inverter_p - 0.95}] [expr {$x_vdd + 0.35}] [expr {$y_inverter_p - 0.2}]
+rect nwell [expr {$x_inverter - 1.4}] [expr {$y_inverter_p - 2.0}] [expr {$x_vdd + 1.2}] [expr {$y_inverter_p + 2.0}]
 foreach layer {nsd locali metal1} {
-    rect $layer 10.7 [expr {$y_steering - 2.5}] 11.2 [expr {$y_steering + 2.5}]
+    rect $layer [expr {$x_vdd - 0.5}] [expr {$y_inverter_p - 1.0}] [expr {$x_vdd + 0.5}] [expr {$y_inverter_p + 1.0}]
 }
 foreach layer {nsc mcon} {
-    rect $layer 10.865 [expr {$y_steering - 2.335}] 11.035 [expr {$y_steering + 2.335}]
+    rect $layer [expr {$x_vdd - 0.085}] [expr {$y_inverter_p - 0.835}] [expr {$x_vdd + 0.085}] [expr {$y_inverter_p + 0.835}]
 }
-rect metal2 $x2 [expr {$y_steering + 0.2}] 11.2 [expr {$y_steering + 2.45}]
-rect via1 10.82 [expr {$y_steering + 0.3}] 11.08 [expr {$y_steering + 2.35}]
+via_stack $x_vdd $y_inverter_p metal3
+rect metal3 [expr {$x_vdd - 0.35}] $y_inverter_p [expr {$x_vdd + 0.35}] 221.6
+rect metal3 [expr {$x_vdd - 0.35}] 220.8 77.95 221.6
+via_stack 77.6 221.1 metal3
+
+# Wire the band capacitor MBC
+# Its three stripes (BGT) take one metal2 plate, which BGT reaches from
+# the inverter's gate join. Its gate rails (BGN) are joined at the left
+# end and meet BGN's metal2 from the inverter.
+foreach k {-1 0 1} {
+    set xs [expr {$x_band_mos_cap + $k * 10.29}]
+    rect metal1 [expr {$xs - 0.13}] [expr {$y_switch - 2.0}] [expr {$xs + 0.13}] [expr {$y_switch + 2.0}]
+    rect via1 [expr {$xs - 0.13}] [expr {$y_switch - 1.95}] [expr {$xs + 0.13}] [expr {$y_switch + 1.95}]
+}
+rect metal2 [expr {$x_band_mos_cap - 10.5}] [expr {$y_switch - 2.05}] [expr {$x_band_mos_cap + 10.5}] [expr {$y_switch + 2.05}]
+rect via1 [expr {$x_gates + 0.07}] [expr {$y_switch - 1.3}] [expr {$x_gates + 0.33}] [expr {$y_switch - 0.9}]
+rect metal2 $x_gates [expr {$y_switch - 1.5}] [expr {$x_band_mos_cap - 10.5}] [expr {$y_switch - 0.7}]
+set x_cap_gates [expr {$x_band_mos_cap - 11.7}]
+gate_rail $x_cap_gates [expr {$x_band_mos_cap + 10.5}] $y_switch 2.5 1
+gate_rail $x_cap_gates [expr {$x_band_mos_cap + 10.5}] $y_switch 2.5 -1
+rect metal1 $x_cap_gates [expr {$y_switch - 3.1}] [expr {$x_cap_gates + 0.4}] [expr {$y_steering - 2.65}]
+rect via1 [expr {$x_cap_gates + 0.07}] [expr {$y_steering - 3.05}] [expr {$x_cap_gates + 0.33}] [expr {$y_steering - 2.71}]
 
 # Run ENG from CE up the right dummy column
 # The line and the top plate of CE reach the small inverter gates only

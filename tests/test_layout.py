@@ -58,9 +58,12 @@ def test_make_layout_draws_the_blocks():
     used = placed("kt_tail")
     units = [name for name in used if name.startswith(("MR_", "MN_", "MT_", "MS_", "MD_"))]
     others = sorted(set(used) - set(units))
-    assert others == sorted(["MC1", "MC2", "MCS", "MSW", "MSB", "MCV1", "MCV2", "MCB", "MBB", "MREP", "MPD",
-                             "MIN", "MP1", "MP2", "MP3", "MP4", "MIP", "RVC", "RREP", "RF", "RE1", "RE2",
-                             "RT1", "RT2", "CE", "CT1"])
+    assert others == sorted(["MC1", "MC2", "MCS", "MSW", "MSB", "MBN", "MBP", "MBC", "MCV1", "MCV2", "MCB",
+                             "MBB", "MREP", "MPD", "MIN", "MP1", "MP2", "MP3", "MP4", "MIP", "RVC", "RREP",
+                             "RF", "RE1", "RE2", "RT1", "RT2", "CE", "CT1"])
+    assert used["MSB"] == used["MSW"]
+    assert used["MBN"] == used["MIN"]
+    assert used["MBP"] == used["MIP"]
     assert len({used[name] for name in units}) == 1
     roles = {role: sum(name.startswith(role + "_") for name in units) for role in ("MR", "MN", "MT", "MS", "MD")}
     assert roles == {"MR": 5, "MN": 10, "MT": 160, "MS": 40, "MD": 82}

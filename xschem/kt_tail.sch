@@ -23,12 +23,12 @@ T {cascode of the slice,
 a quarter of MC} 1900 695 0 1 0.25 0.25 {}
 T {slice switch, on
 in the low band} 1740 470 0 0 0.25 0.25 {}
-T {steers the slice into CT in the high band,
-off in the low band where BGT is above CT;
-40 um like MSW passes the whole slice at
-1.98 V; at ss, -40 C, 1.62 V its only gate
-drive is CT (about 1 V), and it passes less
-than half of the slice's 0.8 mA} 1720 545 0 1 0.25 0.25 {}
+T {steers the slice into CT in the high band
+(BGN at VDD), off in the low band (BGN at 0 V);
+an nfet, so its gate drive is VDD less YS:
+40 um like MSW passes the slice's 0.8 mA with
+YS at 0.63 V at ss, -40 C, 1.62 V, and MTS and
+MCS stay saturated in both bands} 1720 520 0 1 0.25 0.25 {}
 T {gate divider, 60 mV
 below the pin} 2090 400 0 0 0.25 0.25 {}
 T {lower leg of the
@@ -67,6 +67,15 @@ so ENB does not dip below VSS} 4380 380 0 0 0.25 0.25 {}
 T {enable inverter} 4600 30 0 0 0.25 0.25 {}
 T {enable inverter, holds
 ENB firmly at VSS} 4600 300 0 0 0.25 0.25 {}
+T {band inverter, BGN for MSB; the
+sizes of the EN inverter, ample for
+MSB's gate (under 0.1 pF) while BGT
+moves slowly through its RC} 4900 60 0 0 0.25 0.25 {}
+T {band capacitor, about 0.8 pF from BGN to BGT
+while the high band inverts it: holds
+BGN - BGT to VDD against the 2f0 that
+MSB's drain couples into BGN and the
+step that CS couples into BGT at EN's fall} 4900 330 0 0 0.25 0.25 {}
 N 0 700 180 700 {lab=IREF}
 N 180 700 180 770 {lab=IREF}
 N 180 700 260 700 {lab=IREF}
@@ -139,10 +148,10 @@ N 1920 710 1920 740 {lab=XS}
 N 1920 590 1920 620 {lab=YS}
 N 1920 620 1920 650 {lab=YS}
 N 1840 620 1920 620 {lab=YS}
-N 1760 590 1800 590 {lab=BGT}
+N 1760 590 1800 590 {lab=BGN}
 N 1700 520 1840 520 {lab=CT}
 N 1840 520 1840 560 {lab=CT}
-N 1840 590 1870 590 {lab=CT}
+N 1840 590 1870 590 {lab=VSS}
 N 2060 300 2060 450 {lab=BAND}
 N 2060 510 2060 560 {lab=BGT}
 N 1960 560 2060 560 {lab=BGT}
@@ -237,6 +246,20 @@ N 2620 100 2660 100 {lab=VDD}
 N 3420 100 3460 100 {lab=VDD}
 N 3920 100 3960 100 {lab=VDD}
 N 4580 100 4620 100 {lab=VDD}
+N 4580 0 4820 0 {lab=VDD}
+N 4820 0 4820 70 {lab=VDD}
+N 4780 100 4780 180 {lab=BGT}
+N 4780 180 4780 260 {lab=BGT}
+N 4740 180 4780 180 {lab=BGT}
+N 4820 130 4820 180 {lab=BGN}
+N 4820 180 4820 230 {lab=BGN}
+N 4820 180 4880 180 {lab=BGN}
+N 4820 100 4860 100 {lab=VDD}
+N 4820 260 4860 260 {lab=VSS}
+N 5020 120 5020 150 {lab=BGT}
+N 5020 210 5020 240 {lab=BGT}
+N 5020 180 5060 180 {lab=VSS}
+N 4940 180 4980 180 {lab=BGN}
 C {devices/iopin.sym} 2300 0 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 1000 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 700 0 0 {name=p3 lab=IREF}
@@ -597,7 +620,7 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 590 0 0 {name=MSB
+C {sky130_fd_pr/nfet_01v8.sym} 1820 590 0 0 {name=MSB
 W=40
 L=0.15
 nf=8
@@ -611,7 +634,7 @@ nrs=0.00725
 sa=0
 sb=0
 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2060 480 0 0 {name=RT1
 W=0.35
@@ -784,8 +807,8 @@ C {devices/lab_pin.sym} 3840 100 0 0 {name=l42 lab=PD}
 C {devices/lab_pin.sym} 3580 400 0 0 {name=l43 lab=ENB}
 C {devices/lab_wire.sym} 1920 630 0 0 {name=l47 lab=YS}
 C {devices/lab_wire.sym} 2020 560 0 0 {name=l48 lab=BGT}
-C {devices/lab_pin.sym} 1760 590 0 0 {name=l86 lab=BGT}
-C {devices/lab_pin.sym} 1870 590 0 1 {name=l87 lab=CT}
+C {devices/lab_pin.sym} 1760 590 0 0 {name=l86 lab=BGN}
+C {devices/lab_pin.sym} 1870 590 0 1 {name=l87 lab=VSS}
 C {devices/lab_wire.sym} 2380 480 0 0 {name=l49 lab=PD}
 C {devices/lab_wire.sym} 2620 220 0 0 {name=l50 lab=VC}
 C {devices/lab_wire.sym} 3420 450 0 0 {name=l52 lab=SREP}
@@ -822,3 +845,60 @@ C {devices/lab_wire.sym} 1680 920 0 0 {name=l82 lab=NB}
 C {devices/lab_wire.sym} 920 740 0 0 {name=l83 lab=X}
 C {devices/lab_wire.sym} 1960 740 0 0 {name=l84 lab=XS}
 C {devices/lab_wire.sym} 2820 330 0 0 {name=l85 lab=VCF}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 100 0 0 {name=MBP
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145
+nrs=0.145
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 260 0 0 {name=MBN
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 4740 180 0 0 {name=l88 lab=BGT}
+C {devices/lab_pin.sym} 4880 180 0 1 {name=l89 lab=BGN}
+C {devices/lab_pin.sym} 4860 100 0 1 {name=l90 lab=VDD}
+C {devices/lab_pin.sym} 4860 260 0 1 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 4820 290 3 0 {name=l92 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 180 0 0 {name=MBC
+W=10
+L=10
+nf=2
+mult=1
+ad=1.45
+pd=10.58
+as=2.9
+ps=21.16
+nrd=0.029
+nrs=0.029
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 4940 180 0 0 {name=l93 lab=BGN}
+C {devices/lab_pin.sym} 5020 120 1 0 {name=l94 lab=BGT}
+C {devices/lab_pin.sym} 5060 180 0 1 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 5020 240 3 0 {name=l96 lab=BGT}
