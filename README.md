@@ -17,32 +17,33 @@ The core (pair, divider, varactors with their coupling capacitors, band bank, fi
         ├── kt_pair:     M1, M2 300 µm; C1 1.46 pF to the opposite gate, C2 to VSS; R_g 5 kΩ from VG
         │                CSA, CSB 2.5 pF each from CS to VSS; keeper nfet from CT to CS, gate on ENK
         │   kt_tail:     long-channel IREF mirror (L 7.5 µm), RC filter in its gates, filtered cascode bias,
-        │                cascode, BAND slice into CS (band 1) or CT (band 0), EN inverter; gives VG, NBIAS, ENB
+        │                cascode, BAND slice into CS (band 1) or through the nfet MSB into CT (band 0), band
+        │                inverter and MBC, EN inverter; gives VG, NBIAS, ENB
         │   keeper gate: ENK follows ENB through RK 59 kΩ and CK 0.98 pF; nfet diode MKD from ENB to ENK
         └── kt_buffer:   input MIM divider, CS nfet pair on NBIAS, poly loads ── OUTP / OUTN (100 fF each)
 ```
 
 ## Results
 
-The rows of the specification that name extracted transistors are judged on the extracted core (`make extract`, fingers merged) with the inductor model attached and the buffer's schematic. The figures below come from `make signoff`, which runs `signoff run` on each configuration, on this machine (commit defff21, whose design the later commits keep), at the corners of the specification: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot (ff, 1.98 V, 85 °C, res and cap low). Where a row holds at several points, the worst is given.
+The rows of the specification that name extracted transistors are judged on the extracted core (`make extract`, fingers merged) with the inductor model attached and the buffer's schematic. The figures below come from `make signoff`, which runs `signoff run` on each configuration, on this machine (the tree of commit f566c59, with the nfet MSB, its band inverter and MBC), at the corners of the specification: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot (ff, 1.98 V, 85 °C, res and cap low). Where a row holds at several points, the worst is given.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| function_typical | 2.2 to 2.7 GHz | 2.3431 GHz (band 1), 2.4604 GHz (band 0) | tt, VTUNE 0.9 V | osc | met |
-| function_corners | 2.2 to 2.7 GHz | 2.2356 GHz (highest 2.6054 GHz) | ss_cold, band 1, VTUNE 1.6 V | osc | met |
-| startup_ns | at most 1000 ns | 70.7 ns | ff_hot, band 0, VTUNE 1.6 V | osc | met |
-| spur_dbc | at most −40 dBc | −89.7 dBc | ss_cold, band 0, VTUNE 1.6 V | osc | met |
-| startup_ns_mismatch, spur_dbc_mismatch | as above, 10 samples a band | 68.4 ns, −90.8 dBc (20 samples) | tt, VTUNE 0.9 V | osc | met |
-| loop_gain | at least 2 | 2.441 (band 0, VTUNE 1.6 V) | ss_cold | loopgain | met |
+| function_typical | 2.2 to 2.7 GHz | 2.3432 GHz (band 1), 2.4608 GHz (band 0) | tt, VTUNE 0.9 V | osc | met |
+| function_corners | 2.2 to 2.7 GHz | 2.2357 GHz (highest 2.6059 GHz) | ss_cold, band 1, VTUNE 1.6 V | osc | met |
+| startup_ns | at most 1000 ns | 50.6 ns | ff_hot, band 0, VTUNE 1.6 V | osc | met |
+| spur_dbc | at most −40 dBc | −72.4 dBc | ss_cold, band 0, VTUNE 0.2 V | osc | met |
+| startup_ns_mismatch, spur_dbc_mismatch | as above, 10 samples a band | 49.8 ns, −68.6 dBc (20 samples) | tt, band 0, VTUNE 0.9 V | osc | met |
+| loop_gain | at least 2 | 2.433 (band 0, VTUNE 1.6 V) | ss_cold | loopgain | met |
 | modes | exactly 1 | 1 | every corner, band and VTUNE end | loopgain | met |
-| f_low_ghz | at most 2.36 GHz | 2.3149 GHz | ff_hot | tuning | met |
-| f_high_ghz | at least 2.50 GHz | 2.5657 GHz | ss_cold | tuning | met |
-| overlap_mhz | at least 20 MHz | 59.7 MHz | ss_cold | tuning | met |
+| f_low_ghz | at most 2.36 GHz | 2.3150 GHz | ff_hot | tuning | met |
+| f_high_ghz | at least 2.50 GHz | 2.5636 GHz | ss_cold | tuning | met |
+| overlap_mhz | at least 20 MHz | 60.8 MHz | ss_cold | tuning | met |
 | swing_mv | at least 300 mV | 774 mV | ff_hot, band 0, VTUNE 1.6 V | osc | met |
 | idd_ma | at most 8 mA at tt | 6.78 mA | tt, band 1, VTUNE 0.2 V | osc | met |
 | pushing_mhz_per_v | at most 30 MHz/V | 9.3 MHz/V | ss_cold, band 1 | pushing | met |
-| vmax_v | at most 1.98 V at 1.98 V | 1.9774 V (the EN pin against the substrate; the tank's own peak stays lower, see below) | ss_cold, 1.98 V | osc | met |
-| filter_corner_khz | at least 300 kHz | 325 kHz | ff_hot | tail | met |
+| vmax_v | at most 1.98 V at 1.98 V | 1.9776 V (BGT against BGN across the band inverter's nfet, 32 ns after EN falls; the tank's own peak stays lower, see below) | ss_cold, 1.98 V, band 0, VTUNE 0.2 V | osc | met |
+| filter_corner_khz | at least 300 kHz | 325 kHz in band 1, the deck's own band (324 kHz in band 0, project's row filter_corner_bands_khz below) | ff_hot | tail | met |
 | pn_1mhz_dbc | at most −114 dBc/Hz | not built | | model | pending |
 | freq_error_pct | at most 1 % | not built | | model | pending |
 | f_db (stretch) | at most 3 dB at tt | 5.05 dB | tt, band 0, VTUNE 0.9 V | noise | printed, unmet |
@@ -52,11 +53,12 @@ Other figures of the same runs:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Band 1 (low band), VTUNE 1.6 to 0.2 V | 2.2742 to 2.4556 GHz | 2.2357 to 2.4134 GHz | 2.3149 to 2.4805 GHz | tuning |
-| Band 0 (high band), VTUNE 1.6 to 0.2 V | 2.3816 to 2.5942 GHz | 2.3537 to 2.5657 GHz | 2.4142 to 2.6055 GHz | tuning |
+| Band 1 (low band), VTUNE 1.6 to 0.2 V | 2.2742 to 2.4556 GHz | 2.2358 to 2.4134 GHz | 2.3150 to 2.4805 GHz | tuning |
+| Band 0 (high band), VTUNE 1.6 to 0.2 V | 2.3820 to 2.5945 GHz | 2.3526 to 2.5636 GHz | 2.4145 to 2.6059 GHz | tuning |
 | Knee of the tuning curve (knee_v) | 0.2 V | 0.5 V | 0.2 V | tuning |
-| Peak KVCO | 323 MHz/V | 385 MHz/V | 275 MHz/V | tuning |
+| Peak KVCO | 324 MHz/V | 385 MHz/V | 275 MHz/V | tuning |
 | Tail transconductance, band 1 | 43.0 mS | 49.9 mS | 38.6 mS | tail |
+| Tail transconductance, band 0 (without the slice) | 34.4 mS | 40.0 mS | 30.9 mS | tail |
 | Tail current noise at 1 MHz, band 1 | 99.7 pA/√Hz | 95.7 pA/√Hz | 105.2 pA/√Hz | tail |
 | Varactor gate per volt of CT at 1 MHz | 0.133 | 0.152 | 0.115 | tail |
 | Start-up loop gain, EN low (loop_gain_off) | below 0.001 | below 0.001 | below 0.001 | loopgain |
@@ -67,50 +69,51 @@ The project's own rows:
 
 | Row | Bound | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| fm_tail_dbc (`kobold_tank.toml`) | at most −124 dBc/Hz, the plan's budget | −123.28 dBc/Hz | tt, band 1, VTUNE 0.9 V | fm | unmet, pending |
-| tail_2f0_pair_pa | at most 12 pA/√Hz | 11.01 pA/√Hz | ff_hot, band 1, VTUNE 0.9 V | tail2f0 | met |
-| low_edge_margin_ghz | 2.21 to 2.35 GHz | 2.2356 (ss_cold) to 2.3151 GHz (ff_hot) | band 1, VTUNE 1.6 V | osc | met |
-| high_edge_margin_ghz | 2.51 to 2.69 GHz | 2.5658 (ss_cold) to 2.6054 GHz (ff_hot) | band 0, VTUNE 0.2 V | osc | met |
+| fm_tail_dbc (`kobold_tank.toml`) | at most −124 dBc/Hz, the plan's budget | −123.26 dBc/Hz | tt, band 1, VTUNE 0.9 V | fm | unmet, pending |
+| tail_2f0_pair_pa | at most 12 pA/√Hz | 10.99 pA/√Hz | ff_hot, band 1, VTUNE 0.9 V | tail2f0 | met |
+| low_edge_margin_ghz | 2.21 to 2.35 GHz | 2.2357 (ss_cold) to 2.3151 GHz (ff_hot) | band 1, VTUNE 1.6 V | osc | met |
+| high_edge_margin_ghz | 2.51 to 2.69 GHz | 2.5637 (ss_cold) to 2.6059 GHz (ff_hot) | band 0, VTUNE 0.2 V | osc | met |
 | rails_modes | exactly 1 | 1 | every corner, band and VTUNE end | rails | met |
 | rails_shift_pct | at most 0.5 % | 0.332 % | tt, band 1, VTUNE 1.6 V | rails | met |
-| swing_typical_mv | at least 300 mV | 940 mV | tt, band 1, VTUNE 0.9 V | osc | met |
-| core_loop_gain (`kt_core.toml`, locked) | at least 2 | 2.441 (band 0, VTUNE 1.6 V) | ss_cold | loopgain on kt_core | met |
-| corrected_function (`kt_corrected.toml`) | 2.2 to 2.7 GHz | 2.2475 to 2.6169 GHz | every corner, band and VTUNE end | osc | met |
-| corrected_low_edge_ghz, corrected_high_edge_ghz | 2.21 to 2.35 GHz, 2.51 to 2.69 GHz | 2.2475 to 2.3313 GHz, 2.5738 to 2.6169 GHz | ss_cold to ff_hot | osc | met |
+| filter_corner_bands_khz | at least 300 kHz | 324.4 kHz (327.7 kHz at ss_cold in band 0) | ff_hot, band 0 | tail | met |
+| swing_typical_mv | at least 300 mV | 939 mV | tt, band 1, VTUNE 0.9 V | osc | met |
+| core_loop_gain (`kt_core.toml`, locked) | at least 2 | 2.433 (band 0, VTUNE 1.6 V) | ss_cold | loopgain on kt_core | met |
+| corrected_function (`kt_corrected.toml`) | 2.2 to 2.7 GHz | 2.2476 to 2.6173 GHz | every corner, band and VTUNE end | osc | met |
+| corrected_low_edge_ghz, corrected_high_edge_ghz | 2.21 to 2.35 GHz, 2.51 to 2.69 GHz | 2.2476 to 2.3313 GHz, 2.5717 to 2.6173 GHz | ss_cold to ff_hot | osc | met |
 | crossing_loop_gain (`kt_crossings.toml`) | at least 1.5 | 1.76 | ff, 85 °C, 1.62 V, band 0, VTUNE 1.6 V | loopgain | met |
-| crossing_filter_corner_khz | at least 300 kHz | 309 kHz | ss, 85 °C, 1.62 V, res and cap low | tail | met |
-| crossing_low_edge_ghz, crossing_high_edge_ghz | 2.2 to 2.36 GHz, 2.5 to 2.7 GHz | 2.2321 to 2.3268 GHz, 2.5573 to 2.6295 GHz | the seven crossings | osc | met |
+| crossing_filter_corner_khz, both bands | at least 300 kHz | 302.3 kHz (308.8 kHz in band 1) | ss, 85 °C, 1.62 V, res and cap low, band 0 | tail | met |
+| crossing_low_edge_ghz, crossing_high_edge_ghz | 2.2 to 2.36 GHz, 2.5 to 2.7 GHz | 2.2322 to 2.3269 GHz, 2.5569 to 2.6301 GHz | the seven crossings | osc | met |
 | crossing swing rows | at least 300 mV | 723 mV | ff, 85 °C, 1.62 V, band 0, VTUNE 0.2 V | osc | met |
-| crossing_function_fast_cold_ghz | 2.2 to 2.7 GHz | 2.3268 to 2.6295 GHz | ff, −40 °C, 1.98 V, res and cap low, both bands and VTUNE ends | osc | met |
-| crossing vmax rows, with crossing_vmax_fast_cold_v at ff, −40 °C, 1.98 V, res and cap low in both bands at both VTUNE ends | at most 1.98 V | 1.9776 V (the EN pin) | ff, −40 °C, 1.98 V, res and cap high | osc | met |
+| crossing_function_fast_cold_ghz | 2.2 to 2.7 GHz | 2.3269 to 2.6301 GHz | ff, −40 °C, 1.98 V, res and cap low, both bands and VTUNE ends | osc | met |
+| crossing vmax rows, with crossing_vmax_fast_cold_v at ff, −40 °C, 1.98 V, res and cap low in both bands at both VTUNE ends | at most 1.98 V | 1.9776 V (the EN pin; BGT against BGN at ss, −40 °C in band 0) | ff, −40 °C, 1.98 V, res and cap high; ss, −40 °C, 1.98 V, res and cap high | osc | met |
 
-At 1.98 V the largest terminal voltage at every corner of the specification and every crossing is the EN pin against the substrate, which the bench drives to the supply through 1 kΩ. The records `vmax_hv.txt` (tt, ss_cold and ff_hot, each with its own passives, at 1.98 V and −40, 27 and 85 °C, both bands, both VTUNE ends) and `crossings_corrected_osc.txt` (the crossings on the MIM-corrected copy) find it there at every 1.98 V point. The tank's own peak is highest at ff, −40 °C, 1.98 V with res and cap low, where the centre tap sits highest and the swing is largest: 1.938 V in band 1 at VTUNE 0.2 V at start-up and 1.934 V in steady oscillation, and 1.902 V in band 0 (scratch osc runs of that corner on the kit's extraction that kept their raw files; note on the tank's peak at the highest supply). At ss, 85 °C, 1.98 V with res and cap low, band 0, VTUNE 0.2 V, the tank's peak on the corrected copy is 1.871 V (the same kind of scratch run).
+At 1.98 V the largest terminal voltage at every corner of the specification and every crossing is 1.9768 to 1.9776 V: the EN pin against the substrate, which the bench drives to the supply through 1 kΩ, or, in band 0 at ss, the band inverter's input BGT against its output BGN, which sits at VDD, about 30 ns after EN falls, when CS's step pulls BGT a few millivolts below VSS (MBC holds the pair; note on the filter corner in band 0). The records `vmax_hv.txt` (tt, ss_cold and ff_hot, each with its own passives, at 1.98 V and −40, 27 and 85 °C, both bands, both VTUNE ends) and `crossings_corrected_osc.txt` (the crossings on the MIM-corrected copy) give at most 1.9776 V at every 1.98 V point. The tank's own peak is highest at ff, −40 °C, 1.98 V with res and cap low, where the centre tap sits highest and the swing is largest: 1.939 V in band 1 at VTUNE 0.2 V at start-up and 1.934 V in steady oscillation, and 1.905 V in band 0 (scratch osc runs of that corner on the kit's extraction that kept their raw files). At ss, 85 °C, 1.98 V with res and cap low, band 0, VTUNE 0.2 V, the tank's peak on the corrected copy is 1.876 V (the same kind of scratch run).
 
-The bands keep at least 10 MHz from every edge on both netlists. On the kit's extraction the bottom of the low band lies between 2.2356 GHz (ss_cold) and 2.3151 GHz (ff_hot), against 2.2 and 2.36 GHz, and the top of the high band between 2.5658 and 2.6054 GHz, against 2.5 and 2.7 GHz. On the corrected copy, with the MIM overlap removed, every edge sits 0.3 to 0.7 % higher: 2.2475 to 2.3313 GHz and 2.5738 to 2.6169 GHz. The rails' inductance, which neither netlist holds, takes another 0.30 to 0.37 % off the carrier and 15 to 33 mV off the swing (record `rails_osc.txt`, kit's extraction), which leaves the bottom of the low band at 2.2276 GHz at ss_cold.
+The bands keep at least 10 MHz from every edge on both netlists. On the kit's extraction the bottom of the low band lies between 2.2357 GHz (ss_cold) and 2.3151 GHz (ff_hot), against 2.2 and 2.36 GHz, and the top of the high band between 2.5637 and 2.6059 GHz, against 2.5 and 2.7 GHz. On the corrected copy, with the MIM overlap removed, every edge sits 0.3 to 0.7 % higher: 2.2476 to 2.3313 GHz and 2.5717 to 2.6173 GHz. The rails' inductance, which neither netlist holds, takes another 0.30 to 0.37 % off the carrier and 15 to 33 mV off the swing (record `rails_osc.txt`, kit's extraction), which leaves the bottom of the low band at 2.2277 GHz at ss_cold.
 
 The FM figures at VTUNE 0.9 V (fm bench, same runs):
 
 | FM figure | Band | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Tail current noise at 1 MHz (tail_noise_pa) | 0 | 78 pA/√Hz | 93 pA/√Hz | 82 pA/√Hz |
+| Tail current noise at 1 MHz (tail_noise_pa) | 0 | 79 pA/√Hz | 76 pA/√Hz | 82 pA/√Hz |
 | | 1 | 100 pA/√Hz | 96 pA/√Hz | 105 pA/√Hz |
-| FM sensitivity at 1 MHz (df_di_1mhz_mhz_per_ma) | 0 | 12.0 MHz/mA | 4.3 MHz/mA | 9.6 MHz/mA |
-| | 1 | 9.7 MHz/mA | 8.5 MHz/mA | 7.7 MHz/mA |
-| Tail FM term at 1 MHz (fm_tail_dbc) | 0 | −123.6 dBc/Hz | −131.1 dBc/Hz | −125.1 dBc/Hz |
+| FM sensitivity at 1 MHz (df_di_1mhz_mhz_per_ma) | 0 | 12.1 MHz/mA | 8.9 MHz/mA | 9.7 MHz/mA |
+| | 1 | 9.7 MHz/mA | 8.5 MHz/mA | 7.8 MHz/mA |
+| Tail FM term at 1 MHz (fm_tail_dbc) | 0 | −123.4 dBc/Hz | −126.4 dBc/Hz | −125.0 dBc/Hz |
 | | 1 | −123.3 dBc/Hz | −124.8 dBc/Hz | −124.8 dBc/Hz |
 
-The tail's noise at 1 MHz fell from 345 to 518 pA/√Hz on the first circuit to 78 to 105 pA/√Hz, so the tail's FM term lies 8 dB or more below the −114 dBc/Hz that the specification allows for the whole phase noise. It misses the plan's own budget of −124 dBc/Hz at tt by up to 0.7 dB, and stays pending after three recorded attempts. In band 0 the bench's tail noise includes the slice, whose current MSB passes into CT. The sensitivity is 4.3 to 12.0 MHz/mA, against 8.3 to 15.4 MHz/mA on the stacked core, whose worst term was −121.4 dBc/Hz. Scratch runs on the stacked core's extraction (note on the tail's noise) show why the term is hard to lower: the tail's noise at 1 MHz is mostly the mirror's channel thermal noise, within about 0.5 dB of what a first-order filter with a corner of 300 kHz or more allows with IREF at 100 µA and the tail's V_DS, and at tt the carrier follows the current-limited amplitude.
+The tail's noise at 1 MHz fell from 345 to 518 pA/√Hz on the first circuit to 76 to 105 pA/√Hz, so the tail's FM term lies 8 dB or more below the −114 dBc/Hz that the specification allows for the whole phase noise. It misses the plan's own budget of −124 dBc/Hz at tt by up to 0.7 dB, and stays pending after three recorded attempts. In band 0 the bench's tail noise includes the slice, whose current MSB passes into CT. The sensitivity is 7.8 to 12.1 MHz/mA, against 8.3 to 15.4 MHz/mA on the stacked core, whose worst term was −121.4 dBc/Hz. Scratch runs on the stacked core's extraction (note on the tail's noise) show why the term is hard to lower: the tail's noise at 1 MHz is mostly the mirror's channel thermal noise, within about 0.5 dB of what a first-order filter with a corner of 300 kHz or more allows with IREF at 100 µA and the tail's V_DS, and at tt the carrier follows the current-limited amplitude.
 
 The tail's noise at twice the carrier reaches the pair's sources (tail2f0 bench, same runs, VTUNE 0.9 V). The bench holds CS at its operating point for one figure and lets it free for the other, and keeps only the tail stack's share of the .noise current:
 
 | Tail noise current at 2f0 | Band | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Into CS held at its operating point (tail_held_pa) | 0 | 38.3 pA/√Hz | 35.7 pA/√Hz | 40.5 pA/√Hz |
+| Into CS held at its operating point (tail_held_pa) | 0 | 38.5 pA/√Hz | 35.9 pA/√Hz | 40.5 pA/√Hz |
 | | 1 | 42.6 pA/√Hz | 39.6 pA/√Hz | 44.7 pA/√Hz |
-| Into the pair's sources, CS free (tail_pair_pa) | 0 | 8.8 pA/√Hz | 8.1 pA/√Hz | 9.4 pA/√Hz |
-| | 1 | 10.5 pA/√Hz | 10.0 pA/√Hz | 11.0 pA/√Hz |
+| Into the pair's sources, CS free (tail_pair_pa) | 0 | 9.3 pA/√Hz | 9.0 pA/√Hz | 9.6 pA/√Hz |
+| | 1 | 10.4 pA/√Hz | 9.9 pA/√Hz | 11.0 pA/√Hz |
 
-Without CSA and CSB, on the stacked core's extraction, 22.0 pA/√Hz entered the pair at tt in band 0 and 24.6 pA/√Hz in band 1 (the same bench), so at tt the capacitors cut it by 8.4 dB in band 0 and 7.4 dB in band 1. Their cost was taken in scratch osc runs of the stacked core's extraction with the two capacitors added to the netlist (the osc deck of the time with its 1.0 to 2.0 µs window, run in ngspice directly rather than through signoff, decks not kept): at ss_cold, band 1, VTUNE 1.6 V the swing rose from 798 to 854 mV, start-up stayed at 74 ns, the carrier fell 8.5 MHz, the spur stayed below −89 dBc and vmax at 1.98 V stayed at 1.9774 V; at ff_hot, band 0, VTUNE 0.2 V the swing rose from 827 to 874 mV and vmax stayed at 1.9770 V. Twice the capacitance raised vmax to 1.9793 V at ff_hot, so 2.5 pF a side was drawn.
+Without CSA and CSB, on the stacked core's extraction, 22.0 pA/√Hz entered the pair at tt in band 0 and 24.6 pA/√Hz in band 1 (the same bench), so at tt the capacitors cut it by 7.5 dB in band 0 and 7.4 dB in band 1. Their cost was taken in scratch osc runs of the stacked core's extraction with the two capacitors added to the netlist (the osc deck of the time with its 1.0 to 2.0 µs window, run in ngspice directly rather than through signoff, decks not kept): at ss_cold, band 1, VTUNE 1.6 V the swing rose from 798 to 854 mV, start-up stayed at 74 ns, the carrier fell 8.5 MHz, the spur stayed below −89 dBc and vmax at 1.98 V stayed at 1.9774 V; at ff_hot, band 0, VTUNE 0.2 V the swing rose from 827 to 874 mV and vmax stayed at 1.9770 V. Twice the capacitance raised vmax to 1.9793 V at ff_hot, so 2.5 pF a side was drawn.
 
 ## Pins of kt_vco
 
@@ -133,7 +136,7 @@ Each leaf block is an xschem schematic in `xschem/`, drawn with wires in the usu
 | Block | Contents |
 |---|---|
 | kt_pair | M1, M2, divider C1 and C2 per side, gate bias R_g, common-source capacitors CSA and CSB, keeper from CT to the common source |
-| kt_tail | long-channel mirror of one 95 µm unit (reference diode, tail, band slice, pfet-mirror feed), filter resistor, cascodes, cascode bias with its RC filter, band-slice switches (MSW into CS in band 1, the pfet MSB into CT in band 0), VG replica fed from a pfet mirror, EN divider and inverter |
+| kt_tail | long-channel mirror of one 95 µm unit (reference diode, tail, band slice, pfet-mirror feed), filter resistor, cascodes, cascode bias with its RC filter, band-slice switches (MSW into CS in band 1, the nfet MSB into CT in band 0), the band inverter that drives MSB's gate and the MOS capacitor MBC across its input and output, VG replica fed from a pfet mirror, EN divider and inverter |
 | kt_varactor | Cc per side, two pfet_01v8 varactors per side (L = 0.15 µm), R_b, VREF decoupling |
 | kt_band | C_b per side, nfet switch and pull-downs, gate divider from BAND, off-state bias to CT |
 | kt_fixed | fixed tank capacitance: per node a coupling MIM and an nfet MOS capacitor (290 µm at L = 0.5 µm) in strong inversion, gates biased at 0.78 VDD |
@@ -174,7 +177,7 @@ kt_core is laid out around the inductor's port at the middle of its top edge. TP
 | kt_tail | 298.65 × 453.50 | 0 errors | 0 errors | match |
 | kt_core | 311.4 × 705.5 (0.220 mm²) | 0 errors | 0 errors | match (`signoff run signoff/kt_core.toml`) |
 
-The blocks other than kt_core were checked alone, outside the sign-off, with `signoff run --only drc,lvs` on scratch configurations whose schematic is the block's netlist; kt_tail's figures are from before the redraw, which did not change it. The core is checked by the sign-off itself.
+The blocks other than kt_core were checked alone, outside the sign-off, with `signoff run --only drc,lvs` on scratch configurations whose schematic is the block's netlist; kt_tail's row is from this drawing, with the nfet MSB, its band inverter and MBC. The core is checked by the sign-off itself.
 
 Magic extracts no inductance, so `layout/kt_core.tcl` records every metal5 and metal4 bar that carries TP or TN between the port and a block's pad, with each block's taps, in `build/layout/kt_core.rails`. `make rails` (run by `make extract`) turns it into an R-L-K network with `scripts/tank_rails.py`: partial self-inductances of rectangular bars and mutual inductances of parallel bars at their geometric mean distance, both after Grover's formulas (Inductance Calculations: Working Formulas and Tables), and the kit's metal resistance. Each block's loop from the port, with its own taps shorted and the others open:
 
@@ -207,7 +210,7 @@ You need the sign-off command `signoff` (installed on the project's machines), n
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The rails and tail2f0 benches are command benches, which edit the extracted core before they run a deck. The times are for one run of the extracted core, from the run folders of the sign-off runs of commit 3a4edcf, where the configurations ran one after another and eight runs shared the machine. Run alone on this machine, one osc run (a scratch run of the deck at tt, band 1, VTUNE 0.9 V, on the drawing with MSB and the keeper's gate network) took 83 CPU seconds.
+Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The rails and tail2f0 benches are command benches, which edit the extracted core before they run a deck. The times are for one run of the extracted core, from the run folders of the sign-off runs of commit 3a4edcf, where the configurations ran one after another and eight runs shared the machine. Run alone on this machine, one osc run (a scratch run of the deck at tt, band 1, VTUNE 0.9 V, on the drawing with the nfet MSB, its band inverter and MBC) took 95 CPU seconds, and 99 CPU seconds with the earlier constant start-up source.
 
 | Bench | Analysis | Figures | Runs in a sign-off | Time a run |
 |---|---|---|---|---|
@@ -237,13 +240,13 @@ The records outside CI are in `doc/records/`, each with the command that made it
 
 | Record | What it shows | Result |
 |---|---|---|
-| `rails_osc.txt` | the osc bench with and without the rails' network at both bands and both VTUNE ends of tt, ss_cold and ff_hot (kit's extraction) | the rails lower the carrier by 0.30 to 0.37 % and the swing by 15 to 33 mV; with them the bottom of the low band lies at 2.2276 to 2.3067 GHz and the top of the high band at 2.5577 to 2.5975 GHz |
-| `crossings_corrected_osc.txt` | the crossing configuration's osc bench at its seven corners on the MIM-corrected copy | the bottom of the low band 2.2441 to 2.3430 GHz, the top of the high band 2.5654 to 2.6409 GHz, swing at least 726 mV, vmax at most 1.9776 V, the EN pin at every point |
-| `vmax_hv.txt` | the osc bench at 1.98 V at −40, 27 and 85 °C at tt, ss_cold and ff_hot, each with its own passives, both bands and both VTUNE ends (kit's extraction) | vmax 1.9768 to 1.9776 V, the EN pin at all 36 points; its exit status is 1 because the edge-margin rows, each bound to one band end, are judged at every point of this run |
-| `tank_capacitance.txt` | the extracted wiring capacitance of the tank and bottom-plate nodes against the estimates they replace (redrawn core, before MSB and the keeper's gate network, which do not touch the tank nodes; not rerun) | see below |
+| `rails_osc.txt` | the osc bench with and without the rails' network at both bands and both VTUNE ends of tt, ss_cold and ff_hot (kit's extraction) | the rails lower the carrier by 0.30 to 0.37 % and the swing by 15 to 33 mV; with them the bottom of the low band lies at 2.2277 to 2.3068 GHz and the top of the high band at 2.5557 to 2.5980 GHz |
+| `crossings_corrected_osc.txt` | the crossing configuration's osc bench at its seven corners on the MIM-corrected copy | the bottom of the low band 2.2441 to 2.3431 GHz, the top of the high band 2.5649 to 2.6416 GHz, swing at least 727 mV, vmax at most 1.9776 V (the EN pin, or BGT against BGN in band 0 at ss) |
+| `vmax_hv.txt` | the osc bench at 1.98 V at −40, 27 and 85 °C at tt, ss_cold and ff_hot, each with its own passives, both bands and both VTUNE ends (kit's extraction) | vmax 1.9768 to 1.9776 V at all 36 points, the EN pin, or BGT against BGN in band 0 at ss, −40 °C; its exit status is 1 because the edge-margin rows, each bound to one band end, are judged at every point of this run |
+| `tank_capacitance.txt` | the extracted wiring capacitance of the tank and bottom-plate nodes against the estimates they replace (redrawn core, before MSB, the band inverter, MBC and the keeper's gate network, which do not touch the tank nodes; not rerun) | see below |
 | `noise.txt` | the divider sweep at tt and ss_cold (schematic, before the core was drawn) | the table above |
 | `crossing.txt` | band 1, VTUNE 1.6 V at tt, ss_cold and ff_hot: the pair's g_m and g_ds, the tail's and cascode's V_DS margins and the on device's V_DS at the trough (schematic, which it needs for the device probes) | at ss_cold: g_m 36.0 mS, g_ds 1.64 mS, V_DS 0.130 V at the trough; margins over V_DSsat of at least 0.045 V for the tail and 0.088 V for the cascode |
-| `crossings_loopgain.txt`, `crossings_tail.txt`, `crossings_osc.txt` | the crossing configuration's benches at its six corners (schematic, before the core was drawn, not rerun; the crossing configuration's rows in CI give the redrawn core's figures above) | every row met: loop gain at least 1.71, filter corner at least 317 kHz, the bottom of the low band 2.2252 to 2.3421 GHz, the top of the high band 2.5643 to 2.6634 GHz, swing at least 538 mV, vmax at most 1.9776 V |
+| `crossings_loopgain.txt`, `crossings_tail.txt`, `crossings_osc.txt` | the crossing configuration's benches at its seven corners (kit's extraction), the filter corner in both bands | every row met: loop gain at least 1.76, filter corner at least 302.3 kHz (ss, 85 °C, 1.62 V, res and cap low, band 0), the bottom of the low band 2.2322 to 2.3269 GHz, the top of the high band 2.5569 to 2.6301 GHz, swing at least 723 mV, vmax at most 1.9776 V |
 | `powerup.txt` | IREF from 0 to 100 µA at 1.98 V, VTUNE 1.6 V, band 1, over 0.3 ms at every corner, with vmax and its device and the time until CT settles (stacked core's schematic, not rerun) | CT within 1 % of its fall 2.3 to 2.7 µs after IREF; vmax equals the supply |
 | `enable.txt` | a kick 200 ns before EN, then 20 µs after EN with the varactor gate and the frequency (first circuit, not rerun) | no swing before EN; its claim that the carrier is within 0.1 MHz of its final value from 250 ns after EN does not hold for the extracted core (note on the tail's settling after EN) |
 | `supply_step.txt` | a 10 mV step of VDD at 1.5 µs (first circuit, not rerun) | 0.83 MHz within 40 ns, 0.17 MHz after 0.8 µs |
@@ -252,4 +255,4 @@ The tank capacitance record shows where the drawn core differs from the capacita
 
 ## Status
 
-The open items are in `signoff/pending`, which CI prints: the tail's FM term (unmet after three attempts, best −123.28 dBc/Hz), the model with its rows and its fault, the datasheet, the VREF filter, and four items of the project's own (the slice cascode's headroom at one crossing, the loop gain when hot, the settling after EN, and CI's CPU time, 1.2 to 6.7 % over its bound). Two faults are planted, each a patch applied to a copy: the width of the buffer's two load resistors typed ten times too wide (`tests/faults/buffer_load_width_slip.patch`, which the swing_typical_mv row must catch on the schematic buffer), and the via4 array of the right-hand TP strap drawn under the TN rail (`tests/faults/tp_rail_vias_dropped.patch`, which LVS must catch as TP shorted to TN). Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.
+The open items are in `signoff/pending`, which CI prints: the tail's FM term (unmet after three attempts, −123.26 dBc/Hz, best −123.28 dBc/Hz on the drawing with the pfet MSB), the model with its rows and its fault, the datasheet, the VREF filter, and four items of the project's own (the slice cascode's headroom at one crossing, the loop gain when hot, the settling after EN, and CI's CPU time, 1.2 to 6.7 % over its bound). Two faults are planted, each a patch applied to a copy: the width of the buffer's two load resistors typed ten times too wide (`tests/faults/buffer_load_width_slip.patch`, which the swing_typical_mv row must catch on the schematic buffer), and the via4 array of the right-hand TP strap drawn under the TN rail (`tests/faults/tp_rail_vias_dropped.patch`, which LVS must catch as TP shorted to TN). Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.

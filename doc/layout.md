@@ -147,9 +147,9 @@ kt_tail is 298.65 µm wide and 453.50 µm tall, from (−149.325, −218.5) to (
 
 The long-channel mirror is an array of 297 identical units of 38 µm (four fingers of 9.5 µm, L = 7.5 µm), 9 columns by 33 rows at a pitch of 33.0 by 11.4 µm, all in the same orientation. The inner 7 by 31 units carry MR (5 units), MN2 (10), MT (160) and MTS (40) after a map in the script that is symmetric about both axes, so every device has its centroid at the origin. MR sits at the centre, MN2 around it, and MTS is spread over the whole array. Two spare units at the ends of the middle column and a ring of units around the array are dummies with gate, source and drain on VSS. Each unit takes its sources to a metal2 band over its lower half, which runs across the whole row into the ring, and its drains to a metal2 band over its upper half. A rail above each unit joins its gates, and the rails of neighbouring units on NB are bridged, so NB forms a grid with its metal3 tracks. MR is a diode, so its rail is merged with its drain band. Over every column, metal3 tracks for X, XS, PD, NB and IREF pick up the drains and rails of the units below them, and wide VSS tracks between the columns strap the source bands. The drain tracks end in metal2 buses for PD, XS and X above the array, and the NB and IREF tracks in buses below it. A p-tap row runs under every row of units, because Magic's latch-up rule wants every n-diffusion within 15 µm of a tap.
 
-Above the array, MC1, MCS and MC2 share one row. Their sources take the lower band and their drains the upper band. MC1 and MC2 run down on metal2 into the X bus and MCS on a metal3 stub into the XS bus. MSW sits above MCS, with its sources (YS) dropping on metal2 to the drain band of MCS. CS is a metal4 plate over the drains of MC1, MC2 and MSW, which leaves the top edge 10 µm wide. MSB, the pfet that steers the slice's current into CT in the high band, sits right of the CS riser above that plate, in its own n-well, which an n-tap at its right ties to CT. Its drains drop on metal2 to the drain band of MCS, the BGT line on metal3 runs on past MSW's gate to its gate rails, and its sources rise on metal3 to the top edge as CT. The cascode gates are railed above and below and joined at both ends of the row to VCF risers, which climb to the gate rail of MCV. MCV spans the top of the block as two devices of ten fingers, and all its stripes are on one metal2 plate that is tied to the ring. RVC, the bias nfets and the pfet mirror in its n-well with a VDD ring sit right of the cascodes, above a second tap row. VG and ENB run on metal3 over MCV to the top edge, and NBIAS and VDD leave at the right edge. The region left of the cascodes is empty.
+Above the array, MC1, MCS and MC2 share one row. Their sources take the lower band and their drains the upper band. MC1 and MC2 run down on metal2 into the X bus and MCS on a metal3 stub into the XS bus. MSW sits above MCS, with its sources (YS) dropping on metal2 to the drain band of MCS. CS is a metal4 plate over the drains of MC1, MC2 and MSW, which leaves the top edge 10 µm wide. MSB, the nfet that steers the slice's current into CT in the high band, sits right of the CS riser above that plate, with a p-tap at its left that climbs on metal2 to MCV's VSS plate. Its YS stripes drop on metal2 to the drain band of MCS, its CT stripes rise on metal3 to the top edge as CT, and its gate rails, joined at their right end, take BGN on metal2 from the band inverter. The inverter (MBP in a small n-well below MBN) and the MOS capacitor MBC sit right of MSB: BGT comes on metal1 from MSW's upper gate rail to the inverter's gates and on metal2 to MBC's stripes, MBN's source and a p-tap climb to MCV's VSS plate, and VDD reaches MBP's n-tap on metal3 from the n-well ring of the bias pfets. The cascode gates are railed above and below and joined at both ends of the row to VCF risers, which climb to the gate rail of MCV. MCV spans the top of the block as two devices of ten fingers, and all its stripes are on one metal2 plate that is tied to the ring. RVC, the bias nfets and the pfet mirror in its n-well with a VDD ring sit right of the cascodes, above a second tap row. VG and ENB run on metal3 over MCV to the top edge, and NBIAS and VDD leave at the right edge. The region left of the cascodes is empty.
 
-Below the array, RF joins the middle NB track to the middle IREF track, which leaves at the bottom edge as IREF. The EN divider (RE1, RE2, CE) sits right of RF and the BAND divider (RT1, RT2, CT1) is its mirror image on the left. The top plates of CE and CT1 rise on metal4 over the dummy columns, ENG to the inverter and BGT to the gates of MSW and MSB. ENG reaches the inverter's gates through a short metal5 jumper (x from 129 to 131 µm, y from 203 to 211 µm), because the metal4 line and the top plate of CE would otherwise exceed the metal4 antenna ratio of those small gates. This jumper is the block's only metal5.
+Below the array, RF joins the middle NB track to the middle IREF track, which leaves at the bottom edge as IREF. The EN divider (RE1, RE2, CE) sits right of RF and the BAND divider (RT1, RT2, CT1) is its mirror image on the left. The top plates of CE and CT1 rise on metal4 over the dummy columns, ENG to the EN inverter and BGT to the gate of MSW, the band inverter and MBC. ENG reaches the inverter's gates through a short metal5 jumper (x from 129 to 131 µm, y from 203 to 211 µm), because the metal4 line and the top plate of CE would otherwise exceed the metal4 antenna ratio of those small gates. This jumper is the block's only metal5.
 
 Magic extracts a snake resistor a few microns away from nx times l, so RVC is drawn as five segments of 20.73 µm and extracts at 100.01 µm, and RE2 and RT2 have 35 segments of 20 µm and extract at 700.26 µm. MREP has twelve fingers of 4.43 µm (53.16 µm against 53.2 µm), because 53.2/12 µm is off the 5 nm grid.
 
@@ -166,13 +166,13 @@ Magic extracts a snake resistor a few microns away from nx times l, so RVC is dr
 | BAND | metal2 | bottom edge, x from −70.3 to −69.7 |
 | VSS | metal1 | ring around the block, labelled at its lower left corner |
 
-The checks below were run on kt_tail outside the sign-off, in the same way as for kt_pair, on a scratch configuration whose schematic is the kt_tail netlist with the L = 7.5 µm mirror (MT as eight devices of 760 µm, MTS as two), which this layout follows. DRC and LVS were run on this drawing, with MSB (`signoff run --only drc,lvs`). The antenna check, Magic's `antennacheck` on a flattened copy of the block, and the four altered copies of the schematic (XMTS2 at 700 µm, the gate of XMPD on EN, XRVC at 98 µm, XMR at L = 7.4 µm), each of which failed the comparison, were run on the drawing before MSB was added and not again.
+The checks below were run on kt_tail outside the sign-off, in the same way as for kt_pair, on a scratch configuration whose schematic is the kt_tail netlist with the L = 7.5 µm mirror (MT as eight devices of 760 µm, MTS as two), which this layout follows. DRC, LVS and extraction were run on this drawing, with the nfet MSB, the band inverter and MBC (`signoff run --only drc,lvs,pex`). The antenna check, Magic's `antennacheck` on a flattened copy of the block, and the four altered copies of the schematic (XMTS2 at 700 µm, the gate of XMPD on EN, XRVC at 98 µm, XMR at L = 7.4 µm), each of which failed the comparison, were run on the drawing before MSB was added and not again.
 
 | Check | Result |
 |---|---|
 | Magic DRC, full rules (`drc(full)`) | 0 errors |
 | KLayout DRC, the kit's deck with front end, back end and off-grid rules, one thread | 0 errors |
-| LVS against the schematic | match (37 devices after parallel merging, 10 ports) |
+| LVS against the schematic | match (41 devices after parallel merging, 10 ports) |
 | Magic antenna check | no violations, before MSB was added |
 | Density rules | not run, they apply to a finished tile |
 
@@ -185,8 +185,8 @@ The largest wiring capacitances in the extracted netlist of this drawing (`signo
 | XS | 2249 | 693 to NB, 658 to VSS, 543 to X |
 | PD | 1290 | 407 to NB, 402 to VSS |
 | IREF | 730 | 421 to VSS, 167 to NB |
-| VCF | 383 | 290 to VSS |
-| CS | 309 | 224 to X, 34 to VCF, 28 to VSS |
+| VCF | 385 | 289 to VSS |
+| CS | 312 | 224 to X, 33 to VCF, 26 to VSS |
 
 ## kt_core
 
@@ -248,7 +248,7 @@ RK is drawn as three segments of 21.3 µm and extracts at 60.0 µm. MKD lies abo
 | VREF | metal3 | right edge, y from 237.5 to 238.5 |
 | VTUNE | metal2 | right edge, y from 239.0 to 240.0 |
 
-The core is signed off alone by `signoff run signoff/kt_core.toml`: Magic's and KLayout's DRC, LVS against the schematic (80 devices after parallel merging, 11 ports), extraction with capacitance only (20.81 pF of wiring in all), and the core's start-up loop gain with the inductor model and the buffer as its load. Every check passes on this drawing, and the loop-gain row gives 2.441 at ss_cold, band 0, VTUNE 1.6 V, its lowest of the four points (`signoff run signoff/kt_core.toml -j 4` on the drawing with MSB and the keeper's gate network). The planted layout fault moves the via4 array of the right-hand TP strap under the TN rail, which shorts TP to TN, and LVS finds it. `doc/plots/kt_core_layout.png` shows the whole core.
+The core is signed off alone by `signoff run signoff/kt_core.toml`: Magic's and KLayout's DRC, LVS against the schematic (82 devices after parallel merging, 11 ports), extraction with capacitance only (20.85 pF of wiring in all), and the core's start-up loop gain with the inductor model and the buffer as its load. Every check passes on this drawing, and the loop-gain row gives 2.433 at ss_cold, band 0, VTUNE 1.6 V, its lowest of the four points (`make signoff` on the tree of commit f566c59, with the nfet MSB, its band inverter and MBC). The planted layout fault moves the via4 array of the right-hand TP strap under the TN rail, which shorts TP to TN, and LVS finds it. `doc/plots/kt_core_layout.png` shows the whole core.
 
 The straps add capacitance across the tank. In the extracted core TP and TN are coupled by 184.2 fF, against 115.6 fF with the straps side by side and 25.8 fF when the blocks were stacked on the axis, while the rails no longer pass over CR, which gave each tank node about 66 fF to VREF. The straps of the two nets are not alike, so TP sees 54.3 fF to VSS and TN 43.8 fF. With these straps and 37 gates a row in kt_fixed, the osc bench put the bottom of the low band (band 1, VTUNE 1.6 V) at 2.1866 GHz at ss_cold, below the 2.21 GHz that the project keeps, so kt_fixed's MOS capacitors went to 29 gates a row, which moves both bands up together.
 
