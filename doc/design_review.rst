@@ -126,7 +126,8 @@ Review of the plan
      - The tail filter's corner falls below 300 kHz at ss, -40 C.
      - blocks
      - The filter is sized at ss, -40 C with the resistor's heads counted (see V4).
-     - filter_corner_khz row at every corner, driven through the IREF source.
+     - filter_corner_khz row at every corner in band 1, and filter_corner_bands_khz in
+       both bands, driven through the IREF source.
    * - R15
      - Cc has no quiet side for its bottom plate.
      - margin
@@ -225,7 +226,8 @@ Review of the first circuit
        ss, -40 C.
      - blocks
      - RF is 6 um long (about 6.9 kohm with its heads).
-     - filter_corner_khz row: 334 kHz at ss_cold, 389 kHz at tt (tail bench, schematic).
+     - filter_corner_khz row: 334 kHz at ss_cold, 389 kHz at tt (tail bench, schematic,
+       band 1, the deck's own band).
    * - V5
      - The keeper turns off before the pair conducts, so CT still steps at EN.
      - margin

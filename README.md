@@ -214,7 +214,7 @@ Every bench is a plain ngspice deck in `benches/`, with its measurement code in 
 
 | Bench | Analysis | Figures | Runs in a sign-off | Time a run |
 |---|---|---|---|---|
-| osc | 1.45 µs transient from EN (low at 1.4 µs), 4 ps step, seeded noise across the tank | freq_ghz, startup_ns, spur_dbc, drift_mhz, swing_mv, idd_ma, vmax_v | 46 | about 65 s |
+| osc | 1.45 µs transient from EN (low at 1.4 µs), 4 ps step, seeded start-up noise across the tank (3 µA rms in samples 10 ps apart, 13.4 pA/√Hz) | freq_ghz, startup_ns, spur_dbc, drift_mhz, swing_mv, idd_ma, vmax_v | 46 | about 65 s |
 | tuning | one transient of 1.63 µs per band, VTUNE stepping from 1.6 down to 0.2 V by 0.1 V every 90 ns | f_low_ghz, f_high_ghz, overlap_mhz, knee_v, kvco_peak_mhz_per_v | 3 | about 130 s |
 | pushing | three transients at 1.62, 1.80 and 1.98 V | pushing_mhz_per_v | 6 | about 50 s |
 | loopgain | .ac with EN high, with IREF at zero and with EN low | loop_gain, modes, loop_gain_off | 12 | about 1 s |
@@ -222,7 +222,7 @@ Every bench is a plain ngspice deck in `benches/`, with its measurement code in 
 | tail | .ac from IREF to the tail current, .noise at CT | filter_corner_khz, gm_tail_ms | 3 | about 1 s |
 | tail2f0 | .noise at 2f0 of the current into CS held by a probe, and into the pair's sources with CS free | tail_held_pa, tail_pair_pa, f2_ghz | 6 | about 2 s |
 | noise | .ac and .noise over n | f_db | 1 | about 1 s |
-| fm | .ac and .noise at CT with EN high, then a 2.5 µs transient from EN (4 ps step, seeded noise across the tank) with a 45 µA, 1 MHz sine from CS to VSS from 300 ns | tail_noise_pa, df_di_1mhz_mhz_per_ma, fm_tail_dbc, carrier_ghz, deviation_khz | 6 | about 155 s |
+| fm | .ac and .noise at CT with EN high, then a 2.5 µs transient from EN (4 ps step, a constant current of a few nA across the tank, so the oscillation starts from EN's step) with a 45 µA, 1 MHz sine from CS to VSS from 300 ns | tail_noise_pa, df_di_1mhz_mhz_per_ma, fm_tail_dbc, carrier_ghz, deviation_khz | 6 | about 155 s |
 
 The osc bench also runs 12 times in `kt_corrected.toml` and 16 times in `kt_crossings.toml`, and the planted buffer fault reruns one typical point. A whole `.ci/run` (package installs, 337 tests in 173 s, netlists, layout, extraction, and the four sign-off configurations with their planted faults) took 1459 s on this machine's 8 cores and 9,111 CPU seconds (user plus system, which it prints at its end) on a fresh clone of commit 4529a6a with an empty HOME, and 1517 s and 9,600 CPU seconds on a fresh clone of commit 9c6ac4c, which changes only documents; both gave the same figures as the runs above. That is 1.2 to 6.7 % over the 9,000 CPU seconds that the project holds CI to, and stays listed in `signoff/pending`, as does the wall time of the second run, 17 s over 25 minutes. On this machine one osc run alone costs 70 to 83 CPU seconds (two scratch runs of the bench's deck).
 
