@@ -26,11 +26,14 @@ xclp outp 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 
 * start-up noise across the tank, seeded by the run's seed
-* White noise in samples of 3 uA rms 10 ps apart, which ngspice joins by straight lines: 2.45 uA rms
-* and 13.4 pA/rtHz one-sided, flat to within 0.2 dB up to 3f0. The thermal noise of the tank's own
-* loss is at most 9.2 pA/rtHz (236 ohm at 85 C in band 1 at VTUNE 1.6 V, loopgain bench of the
-* crossings), so the oscillation grows from more than the tank's own noise.
-ikick xdut.tp xdut.tn dc 0 trnoise(3u 10p 0 0)
+* Gaussian samples of 1 uA rms, each held for 100 ps: 14.1 pA/rtHz one-sided at low frequency,
+* 12.8 pA/rtHz at 2.4 GHz and 12.5 pA/rtHz at 2.7 GHz (the hold's sinc), 4.8 pA/rtHz at 3f0. The
+* thermal noise of the tank's own loss is at most 9.2 pA/rtHz (236 ohm at 85 C in band 1 at VTUNE
+* 1.6 V, loopgain bench of the crossings), so the oscillation grows from more than the tank's own
+* noise near f0. trrandom follows the seed; trnoise's white noise follows no seed. Each new sample
+* is a breakpoint: an 8 ps hold doubled the run's time, 100 ps adds about 5 %. A hold that is no
+* multiple of the step (10 ps under 4 ps) keeps one value for the whole run.
+ikick xdut.tp xdut.tn dc 0 trrandom(2 100p 0 1u 0)
 
 .control
 set num_threads=1

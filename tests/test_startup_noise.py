@@ -1,10 +1,10 @@
 """The start-up sources of the osc and fm decks, run alone into 1 kohm under each deck's time step
 
 The osc deck's source must be noise whose value changes through the run at the level that its
-comment states: samples of 3 uA rms 10 ps apart, joined by straight lines, are 2.45 uA rms
-(3 uA times the square root of 2/3) with a one-sided density of 3 uA times the square root of
-2 x 10 ps, 13.4 pA/rtHz, at low frequency. The fm deck's source is stated to be a constant
-current of a few nA, and is held to that.
+comment states, and the same noise again for the same seed: Gaussian samples of 1 uA rms, each
+held for 100 ps, are 1 uA rms with a one-sided density of 1 uA times the square root of
+2 x 100 ps, 14.1 pA/rtHz, at low frequency. The fm deck's source is stated to be a constant current of a
+few nA, and is held to that.
 """
 
 import math
@@ -76,35 +76,46 @@ def check_noise(time, current, rms, density):
     assert found_density == pytest.approx(density, rel=0.25), "one-sided density at low frequency"
 
 
-OSC_RMS = 3e-6 * math.sqrt(2 / 3)
-OSC_DENSITY = 3e-6 * math.sqrt(2 * 10e-12)
+OSC_RMS = 1e-6
+OSC_DENSITY = 1e-6 * math.sqrt(2 * 100e-12)
 
 
 def test_osc_source_is_noise_at_its_stated_level(tmp_path):
     source, tran = deck_lines("osc")
     time, current = drive(tmp_path, source, tran)
     check_noise(time, current, OSC_RMS, OSC_DENSITY)
-    assert OSC_DENSITY == pytest.approx(13.4e-12, rel=0.01)
+    assert OSC_DENSITY == pytest.approx(14.1e-12, rel=0.01)
+
+
+def same_for_a_seed(tmp_path, source, tran):
+    """True when two runs with seed 1 give the same current and a run with seed 2 another."""
+    _, one = drive(tmp_path / "one", source, tran, seed=1)
+    _, again = drive(tmp_path / "again", source, tran, seed=1)
+    _, two = drive(tmp_path / "two", source, tran, seed=2)
+    return np.array_equal(one, again) and np.abs(one - two).max() > 0.5 * np.abs(one).max()
 
 
 def test_osc_source_follows_the_seed(tmp_path):
     source, tran = deck_lines("osc")
-    _, one = drive(tmp_path / "one", source, tran, seed=1)
-    _, two = drive(tmp_path / "two", source, tran, seed=2)
-    assert np.abs(one - two).max() > OSC_RMS
+    assert same_for_a_seed(tmp_path, source, tran)
+
+
+def test_seed_check_fails_on_trnoise(tmp_path):
+    """ngspice draws trnoise's white noise from a pool that no seed reaches."""
+    assert not same_for_a_seed(tmp_path, "ikick a b dc 0 trnoise(3u 10p 0 0)", "tran 4p 1.45u 0 4p")
 
 
 def test_check_fails_on_a_constant_source(tmp_path):
     """trrandom held for 10 ps under a 4 ps step keeps one value: the check must refuse it."""
-    time, current = drive(tmp_path, "ikick a b dc 0 trrandom(2 10p 0 3u 0)", "tran 4p 1.45u 0 4p")
+    time, current = drive(tmp_path, "ikick a b dc 0 trrandom(2 10p 0 1u 0)", "tran 4p 1.45u 0 4p")
     with pytest.raises(AssertionError):
         check_noise(time, current, OSC_RMS, OSC_DENSITY)
 
 
 def test_check_fails_at_half_and_double_level(tmp_path):
     _, tran = deck_lines("osc")
-    for amplitude in ("1.5u", "6u"):
-        time, current = drive(tmp_path / amplitude, f"ikick a b dc 0 trnoise({amplitude} 10p 0 0)", tran)
+    for amplitude in ("0.5u", "2u"):
+        time, current = drive(tmp_path / amplitude, f"ikick a b dc 0 trrandom(2 100p 0 {amplitude} 0)", tran)
         with pytest.raises(AssertionError):
             check_noise(time, current, OSC_RMS, OSC_DENSITY)
 
@@ -127,4 +138,4 @@ def test_deck_without_a_source_fails(tmp_path):
 
 def test_garbled_tran_line_fails(tmp_path):
     with pytest.raises(ValueError):
-        drive(tmp_path, "ikick a b dc 0 trnoise(3u 10p 0 0)", "tran")
+        drive(tmp_path, "ikick a b dc 0 trrandom(2 100p 0 1u 0)", "tran")
