@@ -70,7 +70,7 @@ ENB firmly at VSS} 4600 300 0 0 0.25 0.25 {}
 T {band inverter, BGN for MSB; the
 sizes of the EN inverter, ample for
 MSB's gate (under 0.1 pF) while BGT
-moves slowly through its RC} 4900 60 0 0 0.25 0.25 {}
+moves slowly through its RC} 4880 -70 0 0 0.25 0.25 {}
 T {band capacitor, about 0.8 pF from BGN to BGT
 while the high band inverts it: holds
 BGN - BGT to VDD against the 2f0 that

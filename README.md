@@ -25,15 +25,15 @@ The core (pair, divider, varactors with their coupling capacitors, band bank, fi
 
 ## Results
 
-The rows of the specification that name extracted transistors are judged on the extracted core (`make extract`, fingers merged) with the inductor model attached and the buffer's schematic. The figures below come from `make signoff`, which runs `signoff run` on each configuration, on this machine (the tree of commit f566c59, with the nfet MSB, its band inverter and MBC), at the corners of the specification: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot (ff, 1.98 V, 85 °C, res and cap low). Where a row holds at several points, the worst is given.
+The rows of the specification that name extracted transistors are judged on the extracted core (`make extract`, fingers merged) with the inductor model attached and the buffer's schematic. The figures below come from `make signoff`, which runs `signoff run` on each configuration, on this machine (the tree of commit 93ea993, with the nfet MSB, its band inverter and MBC, and the seeded start-up source), at the corners of the specification: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot (ff, 1.98 V, 85 °C, res and cap low). Where a row holds at several points, the worst is given.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| function_typical | 2.2 to 2.7 GHz | 2.3432 GHz (band 1), 2.4608 GHz (band 0) | tt, VTUNE 0.9 V | osc | met |
-| function_corners | 2.2 to 2.7 GHz | 2.2357 GHz (highest 2.6059 GHz) | ss_cold, band 1, VTUNE 1.6 V | osc | met |
-| startup_ns | at most 1000 ns | 50.6 ns | ff_hot, band 0, VTUNE 1.6 V | osc | met |
-| spur_dbc | at most −40 dBc | −72.4 dBc | ss_cold, band 0, VTUNE 0.2 V | osc | met |
-| startup_ns_mismatch, spur_dbc_mismatch | as above, 10 samples a band | 49.8 ns, −68.6 dBc (20 samples) | tt, band 0, VTUNE 0.9 V | osc | met |
+| function_typical | 2.2 to 2.7 GHz | 2.3429 GHz (band 1), 2.4604 GHz (band 0) | tt, VTUNE 0.9 V | osc | met |
+| function_corners | 2.2 to 2.7 GHz | 2.2357 GHz (highest 2.6058 GHz) | ss_cold, band 1, VTUNE 1.6 V | osc | met |
+| startup_ns | at most 1000 ns | 49.8 ns | ss_cold, band 1, VTUNE 1.6 V | osc | met |
+| spur_dbc | at most −40 dBc | −73.6 dBc | ff_hot, band 0, VTUNE 0.2 V | osc | met |
+| startup_ns_mismatch, spur_dbc_mismatch | as above, 10 samples a band | 49.3 ns (band 1), −71.9 dBc (band 0) (20 samples) | tt, VTUNE 0.9 V | osc | met |
 | loop_gain | at least 2 | 2.433 (band 0, VTUNE 1.6 V) | ss_cold | loopgain | met |
 | modes | exactly 1 | 1 | every corner, band and VTUNE end | loopgain | met |
 | f_low_ghz | at most 2.36 GHz | 2.3150 GHz | ff_hot | tuning | met |
@@ -71,15 +71,15 @@ The project's own rows:
 |---|---|---|---|---|---|
 | fm_tail_dbc (`kobold_tank.toml`) | at most −124 dBc/Hz, the plan's budget | −123.26 dBc/Hz | tt, band 1, VTUNE 0.9 V | fm | unmet, pending |
 | tail_2f0_pair_pa | at most 12 pA/√Hz | 10.99 pA/√Hz | ff_hot, band 1, VTUNE 0.9 V | tail2f0 | met |
-| low_edge_margin_ghz | 2.21 to 2.35 GHz | 2.2357 (ss_cold) to 2.3151 GHz (ff_hot) | band 1, VTUNE 1.6 V | osc | met |
-| high_edge_margin_ghz | 2.51 to 2.69 GHz | 2.5637 (ss_cold) to 2.6059 GHz (ff_hot) | band 0, VTUNE 0.2 V | osc | met |
+| low_edge_margin_ghz | 2.21 to 2.35 GHz | 2.2357 (ss_cold) to 2.3152 GHz (ff_hot) | band 1, VTUNE 1.6 V | osc | met |
+| high_edge_margin_ghz | 2.51 to 2.69 GHz | 2.5637 (ss_cold) to 2.6058 GHz (ff_hot) | band 0, VTUNE 0.2 V | osc | met |
 | rails_modes | exactly 1 | 1 | every corner, band and VTUNE end | rails | met |
 | rails_shift_pct | at most 0.5 % | 0.332 % | tt, band 1, VTUNE 1.6 V | rails | met |
 | filter_corner_bands_khz | at least 300 kHz | 324.4 kHz (327.7 kHz at ss_cold in band 0) | ff_hot, band 0 | tail | met |
 | swing_typical_mv | at least 300 mV | 939 mV | tt, band 1, VTUNE 0.9 V | osc | met |
 | core_loop_gain (`kt_core.toml`, locked) | at least 2 | 2.433 (band 0, VTUNE 1.6 V) | ss_cold | loopgain on kt_core | met |
-| corrected_function (`kt_corrected.toml`) | 2.2 to 2.7 GHz | 2.2476 to 2.6173 GHz | every corner, band and VTUNE end | osc | met |
-| corrected_low_edge_ghz, corrected_high_edge_ghz | 2.21 to 2.35 GHz, 2.51 to 2.69 GHz | 2.2476 to 2.3313 GHz, 2.5717 to 2.6173 GHz | ss_cold to ff_hot | osc | met |
+| corrected_function (`kt_corrected.toml`) | 2.2 to 2.7 GHz | 2.2476 to 2.6172 GHz | every corner, band and VTUNE end | osc | met |
+| corrected_low_edge_ghz, corrected_high_edge_ghz | 2.21 to 2.35 GHz, 2.51 to 2.69 GHz | 2.2476 to 2.3313 GHz, 2.5717 to 2.6172 GHz | ss_cold to ff_hot | osc | met |
 | crossing_loop_gain (`kt_crossings.toml`) | at least 1.5 | 1.76 | ff, 85 °C, 1.62 V, band 0, VTUNE 1.6 V | loopgain | met |
 | crossing_filter_corner_khz, both bands | at least 300 kHz | 302.3 kHz (308.8 kHz in band 1) | ss, 85 °C, 1.62 V, res and cap low, band 0 | tail | met |
 | crossing_low_edge_ghz, crossing_high_edge_ghz | 2.2 to 2.36 GHz, 2.5 to 2.7 GHz | 2.2322 to 2.3269 GHz, 2.5569 to 2.6301 GHz | the seven crossings | osc | met |
@@ -87,9 +87,9 @@ The project's own rows:
 | crossing_function_fast_cold_ghz | 2.2 to 2.7 GHz | 2.3269 to 2.6301 GHz | ff, −40 °C, 1.98 V, res and cap low, both bands and VTUNE ends | osc | met |
 | crossing vmax rows, with crossing_vmax_fast_cold_v at ff, −40 °C, 1.98 V, res and cap low in both bands at both VTUNE ends | at most 1.98 V | 1.9776 V (the EN pin; BGT against BGN at ss, −40 °C in band 0) | ff, −40 °C, 1.98 V, res and cap high; ss, −40 °C, 1.98 V, res and cap high | osc | met |
 
-At 1.98 V the largest terminal voltage at every corner of the specification and every crossing is 1.9768 to 1.9776 V: the EN pin against the substrate, which the bench drives to the supply through 1 kΩ, or, in band 0 at ss, the band inverter's input BGT against its output BGN, which sits at VDD, about 30 ns after EN falls, when CS's step pulls BGT a few millivolts below VSS (MBC holds the pair; note on the filter corner in band 0). The records `vmax_hv.txt` (tt, ss_cold and ff_hot, each with its own passives, at 1.98 V and −40, 27 and 85 °C, both bands, both VTUNE ends) and `crossings_corrected_osc.txt` (the crossings on the MIM-corrected copy) give at most 1.9776 V at every 1.98 V point. The tank's own peak is highest at ff, −40 °C, 1.98 V with res and cap low, where the centre tap sits highest and the swing is largest: 1.939 V in band 1 at VTUNE 0.2 V at start-up and 1.934 V in steady oscillation, and 1.905 V in band 0 (scratch osc runs of that corner on the kit's extraction that kept their raw files). At ss, 85 °C, 1.98 V with res and cap low, band 0, VTUNE 0.2 V, the tank's peak on the corrected copy is 1.876 V (the same kind of scratch run).
+At 1.98 V the largest terminal voltage at every corner of the specification and every crossing is 1.9768 to 1.9776 V: the EN pin against the substrate, which the bench drives to the supply through 1 kΩ, or, in band 0 at ss, the band inverter's input BGT against its output BGN, which sits at VDD, about 30 ns after EN falls, when CS's step pulls BGT a few millivolts below VSS (MBC holds the pair; note on the filter corner in band 0). The records `vmax_hv.txt` (tt, ss_cold and ff_hot, each with its own passives, at 1.98 V and −40, 27 and 85 °C, both bands, both VTUNE ends) and `crossings_corrected_osc.txt` (the crossings on the MIM-corrected copy) give at most 1.9776 V at every 1.98 V point; they were run on this drawing with a trnoise start-up source, noise that no seed reproduces, and not again with the deck's seeded source. The tank's own peak is highest at ff, −40 °C, 1.98 V with res and cap low, where the centre tap sits highest and the swing is largest: 1.939 V in band 1 at VTUNE 0.2 V at start-up and 1.934 V in steady oscillation, and 1.905 V in band 0 (scratch osc runs of that corner on the kit's extraction that kept their raw files, with the trnoise source). At ss, 85 °C, 1.98 V with res and cap low, band 0, VTUNE 0.2 V, the tank's peak on the corrected copy is 1.876 V (the same kind of scratch run).
 
-The bands keep at least 10 MHz from every edge on both netlists. On the kit's extraction the bottom of the low band lies between 2.2357 GHz (ss_cold) and 2.3151 GHz (ff_hot), against 2.2 and 2.36 GHz, and the top of the high band between 2.5637 and 2.6059 GHz, against 2.5 and 2.7 GHz. On the corrected copy, with the MIM overlap removed, every edge sits 0.3 to 0.7 % higher: 2.2476 to 2.3313 GHz and 2.5717 to 2.6173 GHz. The rails' inductance, which neither netlist holds, takes another 0.30 to 0.37 % off the carrier and 15 to 33 mV off the swing (record `rails_osc.txt`, kit's extraction), which leaves the bottom of the low band at 2.2277 GHz at ss_cold.
+The bands keep at least 10 MHz from every edge on both netlists. On the kit's extraction the bottom of the low band lies between 2.2357 GHz (ss_cold) and 2.3152 GHz (ff_hot), against 2.2 and 2.36 GHz, and the top of the high band between 2.5637 and 2.6058 GHz, against 2.5 and 2.7 GHz. On the corrected copy, with the MIM overlap removed, every edge sits 0.3 to 0.7 % higher: 2.2476 to 2.3313 GHz and 2.5717 to 2.6172 GHz. The rails' inductance, which neither netlist holds, takes another 0.30 to 0.37 % off the carrier and 15 to 33 mV off the swing (record `rails_osc.txt`, kit's extraction), which leaves the bottom of the low band at 2.2277 GHz at ss_cold.
 
 The FM figures at VTUNE 0.9 V (fm bench, same runs):
 
@@ -210,11 +210,11 @@ You need the sign-off command `signoff` (installed on the project's machines), n
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The rails and tail2f0 benches are command benches, which edit the extracted core before they run a deck. The times are for one run of the extracted core, from the run folders of the sign-off runs of commit 3a4edcf, where the configurations ran one after another and eight runs shared the machine. Run alone on this machine, one osc run (a scratch run of the deck at tt, band 1, VTUNE 0.9 V, on the drawing with the nfet MSB, its band inverter and MBC) took 95 CPU seconds, and 99 CPU seconds with the earlier constant start-up source.
+Every bench is a plain ngspice deck in `benches/`, with its measurement code in `measure/` and its tests in `tests/`. The rails and tail2f0 benches are command benches, which edit the extracted core before they run a deck. The times are for one run of the extracted core, from the run folders of the sign-off runs of commit 3a4edcf, where the configurations ran one after another and eight runs shared the machine. Run alone on this machine, one osc run (a scratch run of the deck at tt, band 1, VTUNE 0.9 V, on the drawing with the nfet MSB, its band inverter and MBC) took 95 CPU seconds with a trnoise start-up source and 99 CPU seconds with the earlier constant one; the seeded source now in the deck was not timed alone.
 
 | Bench | Analysis | Figures | Runs in a sign-off | Time a run |
 |---|---|---|---|---|
-| osc | 1.45 µs transient from EN (low at 1.4 µs), 4 ps step, seeded start-up noise across the tank (3 µA rms in samples 10 ps apart, 13.4 pA/√Hz) | freq_ghz, startup_ns, spur_dbc, drift_mhz, swing_mv, idd_ma, vmax_v | 46 | about 65 s |
+| osc | 1.45 µs transient from EN (low at 1.4 µs), 4 ps step, seeded start-up noise across the tank (Gaussian samples of 1 µA rms held for 100 ps, 12.5 to 12.8 pA/√Hz from 2.4 to 2.7 GHz) | freq_ghz, startup_ns, spur_dbc, drift_mhz, swing_mv, idd_ma, vmax_v | 46 | about 65 s |
 | tuning | one transient of 1.63 µs per band, VTUNE stepping from 1.6 down to 0.2 V by 0.1 V every 90 ns | f_low_ghz, f_high_ghz, overlap_mhz, knee_v, kvco_peak_mhz_per_v | 3 | about 130 s |
 | pushing | three transients at 1.62, 1.80 and 1.98 V | pushing_mhz_per_v | 6 | about 50 s |
 | loopgain | .ac with EN high, with IREF at zero and with EN low | loop_gain, modes, loop_gain_off | 12 | about 1 s |
@@ -224,7 +224,7 @@ Every bench is a plain ngspice deck in `benches/`, with its measurement code in 
 | noise | .ac and .noise over n | f_db | 1 | about 1 s |
 | fm | .ac and .noise at CT with EN high, then a 2.5 µs transient from EN (4 ps step, a constant current of a few nA across the tank, so the oscillation starts from EN's step) with a 45 µA, 1 MHz sine from CS to VSS from 300 ns | tail_noise_pa, df_di_1mhz_mhz_per_ma, fm_tail_dbc, carrier_ghz, deviation_khz | 6 | about 155 s |
 
-The osc bench also runs 12 times in `kt_corrected.toml` and 16 times in `kt_crossings.toml`, and the planted buffer fault reruns one typical point. A whole `.ci/run` (package installs, 337 tests in 173 s, netlists, layout, extraction, and the four sign-off configurations with their planted faults) took 1459 s on this machine's 8 cores and 9,111 CPU seconds (user plus system, which it prints at its end) on a fresh clone of commit 4529a6a with an empty HOME, and 1517 s and 9,600 CPU seconds on a fresh clone of commit 9c6ac4c, which changes only documents; both gave the same figures as the runs above. That is 1.2 to 6.7 % over the 9,000 CPU seconds that the project holds CI to, and stays listed in `signoff/pending`, as does the wall time of the second run, 17 s over 25 minutes. On this machine one osc run alone costs 70 to 83 CPU seconds (two scratch runs of the bench's deck).
+The osc bench also runs 12 times in `kt_corrected.toml` and 16 times in `kt_crossings.toml`, and the planted buffer fault reruns one typical point. A whole `.ci/run` (package installs, the tests, netlists, layout, extraction, and the four sign-off configurations with their planted faults) took 1459 to 1517 s on this machine's 8 cores and 9,052 to 9,600 CPU seconds (user plus system, which it prints at its end) on fresh clones of commits 4529a6a, 9c6ac4c and 8649a1e with an empty HOME, and 2254 s and 14,275 CPU seconds on a fresh clone of commit fc83018 (345 tests in 243 s), the drawing with the nfet MSB, its band inverter and MBC, whose osc deck then had a trnoise start-up source. That is 59 % over the 9,000 CPU seconds that the project holds CI to and 629 s over 25 minutes, and stays listed in `signoff/pending`. Side by side on this machine, one osc run took 88 CPU seconds on the drawing with the pfet MSB and 99 on this drawing (ff, −40 °C, 1.98 V, res and cap low, band 1, VTUNE 0.2 V), and the seeded source now in the deck adds about 5 % to a run.
 
 The measurements written inside the decks themselves (the tail's corner, gain, g_m and noise, the fm bench's CT response, the noise bench's resonance, divider ratio and loop gain, the tuning bench's periods, the pushing bench's largest slope, the enable record's swing, periods and gate mean, the crossing record's device figures, margins and troughs, the supply-step record's frequency steps and the power-up record's settling time) are tested by `tests/test_decks.py`, which runs each deck unchanged on a stand-in for kt_vco with known answers (`tests/cases/deck_stub_linear.spice`, `tests/cases/deck_stub_oscillating.spice`, `tests/cases/deck_stub_devices.spice`). The tail2f0 bench is tested on a linear stand-in of its own (`tests/cases/tail_2f0_stub_core.spice`), whose tail is one noisy resistor, and the rails bench's netlist edit and network on small netlists. A point where the tank does not oscillate is written as 0 GHz by the tuning deck, which its post rejects, and leaves the pushing deck without a figure.
 
@@ -240,13 +240,13 @@ The records outside CI are in `doc/records/`, each with the command that made it
 
 | Record | What it shows | Result |
 |---|---|---|
-| `rails_osc.txt` | the osc bench with and without the rails' network at both bands and both VTUNE ends of tt, ss_cold and ff_hot (kit's extraction) | the rails lower the carrier by 0.30 to 0.37 % and the swing by 15 to 33 mV; with them the bottom of the low band lies at 2.2277 to 2.3068 GHz and the top of the high band at 2.5557 to 2.5980 GHz |
-| `crossings_corrected_osc.txt` | the crossing configuration's osc bench at its seven corners on the MIM-corrected copy | the bottom of the low band 2.2441 to 2.3431 GHz, the top of the high band 2.5649 to 2.6416 GHz, swing at least 727 mV, vmax at most 1.9776 V (the EN pin, or BGT against BGN in band 0 at ss) |
-| `vmax_hv.txt` | the osc bench at 1.98 V at −40, 27 and 85 °C at tt, ss_cold and ff_hot, each with its own passives, both bands and both VTUNE ends (kit's extraction) | vmax 1.9768 to 1.9776 V at all 36 points, the EN pin, or BGT against BGN in band 0 at ss, −40 °C; its exit status is 1 because the edge-margin rows, each bound to one band end, are judged at every point of this run |
+| `rails_osc.txt` | the osc bench with and without the rails' network at both bands and both VTUNE ends of tt, ss_cold and ff_hot (kit's extraction; trnoise start-up source, not rerun with the seeded one) | the rails lower the carrier by 0.30 to 0.37 % and the swing by 15 to 33 mV; with them the bottom of the low band lies at 2.2277 to 2.3068 GHz and the top of the high band at 2.5557 to 2.5980 GHz |
+| `crossings_corrected_osc.txt` | the crossing configuration's osc bench at its seven corners on the MIM-corrected copy (trnoise start-up source, not rerun with the seeded one) | the bottom of the low band 2.2441 to 2.3431 GHz, the top of the high band 2.5649 to 2.6416 GHz, swing at least 727 mV, vmax at most 1.9776 V (the EN pin, or BGT against BGN in band 0 at ss) |
+| `vmax_hv.txt` | the osc bench at 1.98 V at −40, 27 and 85 °C at tt, ss_cold and ff_hot, each with its own passives, both bands and both VTUNE ends (kit's extraction; trnoise start-up source, not rerun with the seeded one) | vmax 1.9768 to 1.9776 V at all 36 points, the EN pin, or BGT against BGN in band 0 at ss, −40 °C; its exit status is 1 because the edge-margin rows, each bound to one band end, are judged at every point of this run |
 | `tank_capacitance.txt` | the extracted wiring capacitance of the tank and bottom-plate nodes against the estimates they replace (redrawn core, before MSB, the band inverter, MBC and the keeper's gate network, which do not touch the tank nodes; not rerun) | see below |
 | `noise.txt` | the divider sweep at tt and ss_cold (schematic, before the core was drawn) | the table above |
 | `crossing.txt` | band 1, VTUNE 1.6 V at tt, ss_cold and ff_hot: the pair's g_m and g_ds, the tail's and cascode's V_DS margins and the on device's V_DS at the trough (schematic, which it needs for the device probes) | at ss_cold: g_m 36.0 mS, g_ds 1.64 mS, V_DS 0.130 V at the trough; margins over V_DSsat of at least 0.045 V for the tail and 0.088 V for the cascode |
-| `crossings_loopgain.txt`, `crossings_tail.txt`, `crossings_osc.txt` | the crossing configuration's benches at its seven corners (kit's extraction), the filter corner in both bands | every row met: loop gain at least 1.76, filter corner at least 302.3 kHz (ss, 85 °C, 1.62 V, res and cap low, band 0), the bottom of the low band 2.2322 to 2.3269 GHz, the top of the high band 2.5569 to 2.6301 GHz, swing at least 723 mV, vmax at most 1.9776 V |
+| `crossings_loopgain.txt`, `crossings_tail.txt`, `crossings_osc.txt` | the crossing configuration's benches at its seven corners (kit's extraction; the osc runs with a trnoise start-up source, not rerun with the seeded one; the crossing configuration's rows in CI give the seeded runs), the filter corner in both bands | every row met: loop gain at least 1.76, filter corner at least 302.3 kHz (ss, 85 °C, 1.62 V, res and cap low, band 0), the bottom of the low band 2.2322 to 2.3269 GHz, the top of the high band 2.5569 to 2.6301 GHz, swing at least 723 mV, vmax at most 1.9776 V |
 | `powerup.txt` | IREF from 0 to 100 µA at 1.98 V, VTUNE 1.6 V, band 1, over 0.3 ms at every corner, with vmax and its device and the time until CT settles (stacked core's schematic, not rerun) | CT within 1 % of its fall 2.3 to 2.7 µs after IREF; vmax equals the supply |
 | `enable.txt` | a kick 200 ns before EN, then 20 µs after EN with the varactor gate and the frequency (first circuit, not rerun) | no swing before EN; its claim that the carrier is within 0.1 MHz of its final value from 250 ns after EN does not hold for the extracted core (note on the tail's settling after EN) |
 | `supply_step.txt` | a 10 mV step of VDD at 1.5 µs (first circuit, not rerun) | 0.83 MHz within 40 ns, 0.17 MHz after 0.8 µs |
@@ -255,4 +255,4 @@ The tank capacitance record shows where the drawn core differs from the capacita
 
 ## Status
 
-The open items are in `signoff/pending`, which CI prints: the tail's FM term (unmet after three attempts, −123.26 dBc/Hz, best −123.28 dBc/Hz on the drawing with the pfet MSB), the model with its rows and its fault, the datasheet, the VREF filter, and four items of the project's own (the slice cascode's headroom at one crossing, the loop gain when hot, the settling after EN, and CI's CPU time, 1.2 to 6.7 % over its bound). Two faults are planted, each a patch applied to a copy: the width of the buffer's two load resistors typed ten times too wide (`tests/faults/buffer_load_width_slip.patch`, which the swing_typical_mv row must catch on the schematic buffer), and the via4 array of the right-hand TP strap drawn under the TN rail (`tests/faults/tp_rail_vias_dropped.patch`, which LVS must catch as TP shorted to TN). Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.
+The open items are in `signoff/pending`, which CI prints: the tail's FM term (unmet after three attempts, −123.26 dBc/Hz, best −123.28 dBc/Hz on the drawing with the pfet MSB), the model with its rows and its fault, the datasheet, the VREF filter, and four items of the project's own (the slice cascode's headroom at one crossing, the loop gain when hot, the settling after EN, and CI's CPU time, 59 % over its bound in the last clean-clone run). Two faults are planted, each a patch applied to a copy: the width of the buffer's two load resistors typed ten times too wide (`tests/faults/buffer_load_width_slip.patch`, which the swing_typical_mv row must catch on the schematic buffer), and the via4 array of the right-hand TP strap drawn under the TN rail (`tests/faults/tp_rail_vias_dropped.patch`, which LVS must catch as TP shorted to TN). Design failures met on the way are in `doc/notes/`, and the design review with its tests is in `doc/design_review.rst`.

@@ -25,14 +25,16 @@ The inverter puts BGN at VDD opposite BGT at 0 V, and that pair broke the 1.98 V
 | 1.2 pF from BGN to BGT | −1.9 mV | 1.9738 V | 1.9753 V |
 | nfet MOS capacitor W = 10 µm, L = 10 µm, gate on BGN, source and drain on BGT | −2.1 mV | 1.9740 V | 1.9757 V |
 
-One capacitor across the pair does the work of two to ground: it adds to BGT's capacitance while MBP holds BGN at VDD, and it divides the ripple that MSB couples into BGN. MBC, the MOS capacitor of the last row, is drawn beside the inverter. In band 0 its channel is inverted (V_GS = VDD), about 0.8 pF from BGN to BGT; in band 1 it is accumulated and holds BGN to VSS.
+One capacitor across the pair does the work of two to ground: it adds to BGT's capacitance while MBP holds BGN at VDD, and it divides the ripple that MSB couples into BGN. MBC, the MOS capacitor of the last row, is drawn beside the inverter. In band 0 its channel is inverted (V_GS = VDD), about 0.8 pF from BGN to BGT; in band 1 its gate is at 0 V, its channel is off, and only its overlap capacitance remains.
 
 ## Start-up stimulus
 
-The osc deck's start-up source was trrandom with a 10 ps hold under the deck's 4 ps step, which keeps one value for the whole run: a constant current of a few µA across the tank, so every osc run started from EN's step alone, including those of the note on the tank's peak at the highest supply. It is now trnoise(3u 10p 0 0), which ngspice draws anew every 10 ps and joins by straight lines: 2.45 µA rms, 13.4 pA/√Hz one-sided, above the thermal noise of the tank's own loss (at most 9.2 pA/√Hz). A test runs each deck's source alone into 1 kΩ under the deck's own step and refuses a constant one. The fm deck keeps its constant current of a few nA, and its comment says so.
+The osc deck's start-up source was trrandom with a 10 ps hold under the deck's 4 ps step, which keeps one value for the whole run: a constant current of a few µA across the tank, so every osc run started from EN's step alone, including those of the note on the tank's peak at the highest supply. The first replacement, trnoise(3u 10p 0 0), is noise, but ngspice draws its white noise from a pool seeded by the process, which no seed of the deck reaches: a clean-clone CI run of the same circuit and decks gave figures that differed from `make signoff` in the sixth digit of the carrier and by up to a few nanoseconds of start-up. The source is now trrandom(2 100p 0 1u 0): Gaussian samples of 1 µA rms, each held for 100 ps, 14.1 pA/√Hz one-sided at low frequency and 12.5 to 12.8 pA/√Hz from 2.4 to 2.7 GHz, above the thermal noise of the tank's own loss (at most 9.2 pA/√Hz), and the same for the same seed. Every new sample is a breakpoint of the transient: a hold of 8 ps gave 2.5 times the time points and twice the CPU time of one osc run, 40 ps about 20 % more, and 100 ps about 5 % more than trnoise (osc deck at tt, band 1, VTUNE 0.9 V, runs side by side on this machine). A test runs each deck's source alone into 1 kΩ under the deck's own step and refuses a constant source, a source at half or twice the level, and one that two runs with the same seed do not repeat. The fm deck keeps its constant current of a few nA, and its comment says so.
+
+The records `vmax_hv.txt`, `crossings_osc.txt`, `crossings_corrected_osc.txt` and `rails_osc.txt` and the scratch runs of the tank's peak below were run with trnoise on this drawing and were not rerun with the seeded source.
 
 ## Result
 
-On the kit's extraction of the drawing with the nfet MSB, the inverter and MBC (DRC and LVS clean), `make signoff` gives filter_corner_bands_khz 324.4 kHz at its worst (ff_hot, band 0) and 327.7 kHz at ss_cold in band 0, and the crossings' row 302.3 kHz at its worst (ss, 85 °C, 1.62 V with res and cap low, band 0; 308.8 kHz in band 1 there). At 1.98 V vmax_v is 1.9768 to 1.9776 V at every point of the specification's corners, of the crossings and of the record `vmax_hv.txt` (36 points over −40 to 85 °C); the largest pair is the EN pin against the substrate, or, in band 0 when slow, BGT against BGN across MBN about 30 ns after EN falls (1.9776 V at ss, −40 °C). With the new start-up noise the tank's own peak is 1.939 V at ff, −40 °C, 1.98 V with res and cap low, band 1, VTUNE 0.2 V, at start-up (1.934 V in steady oscillation), and 1.876 V on the MIM-corrected copy at ss, 85 °C, 1.98 V with res and cap low, band 0 (scratch osc runs that kept their raw files).
+On the kit's extraction of the drawing with the nfet MSB, the inverter and MBC (DRC and LVS clean), `make signoff` on the tree of commit 93ea993, with the seeded start-up source, gives filter_corner_bands_khz 324.4 kHz at its worst (ff_hot, band 0) and 327.7 kHz at ss_cold in band 0, and the crossings' row 302.3 kHz at its worst (ss, 85 °C, 1.62 V with res and cap low, band 0; 308.8 kHz in band 1 there). At 1.98 V vmax_v is 1.9768 to 1.9776 V at every point of the specification's corners and of the crossings, and of the record `vmax_hv.txt` (36 points over −40 to 85 °C, trnoise source); the largest pair is the EN pin against the substrate, or, in band 0 when slow, BGT against BGN across MBN about 30 ns after EN falls (1.9776 V at ss, −40 °C). With the trnoise source the tank's own peak was 1.939 V at ff, −40 °C, 1.98 V with res and cap low, band 1, VTUNE 0.2 V, at start-up (1.934 V in steady oscillation), and 1.876 V on the MIM-corrected copy at ss, 85 °C, 1.98 V with res and cap low, band 0 (scratch osc runs that kept their raw files).
 
-Every other row holds where it held. Start-up from real noise takes 44.9 to 50.6 ns at the specification's corners (70.7 ns at most from EN's step alone before), and the largest non-harmonic line, now read against the stimulus's own noise in the spectrum, is −72.4 dBc at its highest. Because the slice now passes whole into CT in band 0 at ss_cold too, CT sits lower there, and the start-up loop gain at ss_cold falls from 2.441 to 2.433 (band 0, VTUNE 1.6 V). The listed misses barely move: the tail's FM term is −123.26 dBc/Hz at its worst (tt, band 1; −123.28 before) and F stays 5.05 dB. In band 0 at ss_cold the fm bench's tail noise at 1 MHz falls from 93 to 76 pA/√Hz, and the FM sensitivity there rises from 4.3 to 8.9 MHz/mA, so that band's term goes from −131.1 to −126.4 dBc/Hz, still the lowest of the six.
+Every other row holds where it held. Start-up from noise takes 45.4 to 49.8 ns at the specification's corners (70.7 ns at most from EN's step alone before), and the largest non-harmonic line, now read against the stimulus's own noise in the spectrum, is −73.6 dBc at its highest. Because the slice now passes whole into CT in band 0 at ss_cold too, CT sits lower there, and the start-up loop gain at ss_cold falls from 2.441 to 2.433 (band 0, VTUNE 1.6 V). The listed misses barely move: the tail's FM term is −123.26 dBc/Hz at its worst (tt, band 1; −123.28 before) and F stays 5.05 dB. In band 0 at ss_cold the fm bench's tail noise at 1 MHz falls from 93 to 76 pA/√Hz, and the FM sensitivity there rises from 4.3 to 8.9 MHz/mA, so that band's term goes from −131.1 to −126.4 dBc/Hz, still the lowest of the six.
